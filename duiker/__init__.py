@@ -1,0 +1,1 @@
+"""duiker-link measurement and pattern code."""
