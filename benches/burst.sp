@@ -2,7 +2,9 @@ duiker-link burst bench
 
 .include spice/duiker_rx.spice
 
-.param iavg=55u rate=2e9 ui={1/rate} t0=5n tedge=50p tsig=100p
+.param iavg=55u rate=2e9 ui={1/rate} tedge=50p tsig=100p
+* pd falls at tpd, and the preamble starts tlate later
+.param tpd=5n tlate=0 t0={tpd+tlate}
 .param preamble=100 segment=160 tstop={t0+(preamble+segment+4)*ui}
 .csparam ui={ui}
 .csparam t0={t0}
@@ -18,10 +20,10 @@ cpd pdin 0 200f
 .include benches/light_burst.inc
 
 * reference current, gated on by the parent chip as pd falls
-iref vdd iref pwl(0 0 {t0} 0 {t0+1n} 100u)
+iref vdd iref pwl(0 0 {tpd} 0 {tpd+1n} 100u)
 
 * control inputs through 50 ohm with real edges
-vpd pd_source 0 pwl(0 {vdd} {t0} {vdd} {t0+tsig} 0)
+vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tsig} 0)
 rpd pd_source pd 50
 vtm tm_source 0 0
 rtm tm_source tm 50

@@ -35,8 +35,8 @@ ac lin 1 100meg 100meg
 let zt = mag(v(xrx.op2) - v(xrx.on2))
 print zt > noise_zt.txt
 
-* take the output noise density of the post-amplifier
-noise v(xrx.op2, xrx.on2) ilight dec 100 1meg 1.5g
+* take the output noise density of the post-amplifier, past the band edge
+noise v(xrx.op2, xrx.on2) ilight dec 100 1meg 2g
 setplot noise1
 wrdata noise.txt onoise_spectrum
 rusage time

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case by
+hand, and the plan was changed before any block was drawn. A second set of cases
+was found later by reading the plan and the specification. The last column names
+the testbench or run that shows the fix, or the part still to come that will.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold with 65 uA of light a 2 kohm R_T carried up to 180 uA, vpre fell to
+       0.7 V and left the stage 1 tail in triode, so gain moved with the light.
+     - serious
+     - R_T cut to 1.6 kohm, bleed raised to 230 uA and taken from the sink's own
+       mirror chain, and every tail, load and bleed device kept 50 mV above its
+       saturation voltage.
+     - ``levels`` row at every corner for 20 and 90 uA; ``burst`` at ss_cold, 65 uA
+   * - R2
+     - The servo's self-biased replica inverter drew about 50 uA in power-down at
+       ff_hot, five times the standby limit.
+     - serious
+     - The replica has a PMOS header and an NMOS footer cut by pd, and each first
+       decision inverter carries matching always-on series devices.
+     - ``standby`` at ff_hot; ``servo`` phase margin; ``postamp`` crossing error
+   * - R3
+     - With op2 and on2 pulled high in power-down both driver switches were on, and
+       the wide tail leaked 3 to 6 uA at ff_hot.
+     - serious
+     - Each decision path ends in a NOR with pd, so both driver inputs are low and
+       two off devices are stacked.
+     - ``standby`` at ff_hot
+   * - R4
+     - A checker sampling rxd one fixed clock after launch cannot fit clock-to-Q,
+       the channel delay and setup in 1 ns at the slow corner.
+     - serious
+     - The checker samples on both edges and keeps the edge that alternates cleanly
+       on the preamble, then locks and arms.
+     - self-test logic bench and ``selftest`` rows (not built yet)
+   * - R5
+     - The self-test transient, not the burst, is the longest run, and CI had no
+       margin on its 30-minute aim.
+     - serious
+     - The burst bench limits its step to 5 ps and interpolates crossings, saves only
+       measured nodes, and CI prints each run's CPU time.
+     - one typical burst at 1 ps and 5 ps steps (design notes); CI's time listing
+   * - R6
+     - Baseline wander was budgeted with typical passives; at ff_hot the slow tau
+       falls to about 30 ns and wander reaches 23% of the half swing.
+     - minor
+     - The slow tau is at least 50 ns at every corner and the eye budget carries
+       wander over the segment.
+     - ``eye_width`` at ff_hot over every mismatch sample
+   * - R7
+     - The checker's compare and a 10-bit counter have no slack at 1 GHz at the
+       slow Liberty corner with a 5% derate.
+     - minor
+     - The predicted bit is registered a cycle early, the generator counts the
+       window, and the error counter is split 4 plus 4.
+     - ``flow_slack`` (not built yet)
+   * - R8
+     - With tm raised while awake, the injector's step was tracked only by the slow
+       tau, and a late pd fall let fast mode run into the pattern.
+     - minor
+     - The logic is held in reset while pd is high, and tm rising retriggers the
+       wake one-shot.
+     - ``wake`` testbench (retrigger); self-test runs at ss_cold (not built yet)
+   * - R9
+     - A 2 kohm R_T with 55 to 70 fF on vpre gave 1.0 to 1.25 GHz.
+     - minor
+     - R_T about 1.6 kohm and at most 45 fF on vpre.
+     - ``preamp`` testbench at every corner
+   * - R10
+     - The rppd corner moved stage 1's drop enough that stage 2 sat at its
+       threshold at ff and its tail in triode at ss.
+     - minor
+     - The servo replica's gate follows the midpoint of op1 and on1, and the first
+       decision inverter's threshold is raised to 0.55 vdd.
+     - ``levels`` row; ``postamp`` crossing error; ``servo``
+   * - R11
+     - The driver tail's 2 to 3 pF gate, charged by 0.2 mA, takes longer than 5 ns.
+     - minor
+     - A stiff 600 uA branch drives the driver tail gate, and 10 ns is budgeted for
+       bias settling.
+     - ``bias`` testbench settling; ``wake`` row at every corner
+
+Cases found later
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With rxd stuck low the checker can lock on an all-zero register and pass a
+       dead channel, or never arm and never report.
+     - serious
+     - The test must end with done high, a count of 255 and pass low when no edge
+       alternates or the checker has not armed by a fixed bit, and the all-zero
+       register is rejected.
+     - logic bench cases stuck low, stuck high and never arming (not built yet)
+   * - S2
+     - A burst whose preamble starts after the one-shot has ended is acquired only
+       by the slow tau, so about 60 payload bits are lost.
+     - serious
+     - The port table gives the latest preamble start after pd falls, and the
+       preamble must continue past the longest t_acq.
+     - a burst run with a late preamble start (still open)
+   * - S3
+     - Both clock edges can alternate cleanly on the preamble, and a checker that
+       prefers one may keep the edge beside the transitions.
+     - serious
+     - Check PRBS-9 on both edges in parallel and report the lower count, with a
+       channel model that shifts edges with the pattern.
+     - logic bench with a fine delay sweep (not built yet)
+   * - S4
+     - Offset shifts rising and falling crossings in opposite directions, so a
+       3-sigma stage 1 offset of 15 mV costs about 0.17 UI, not 0.08 UI.
+     - serious
+     - Budget offset as the full crossing shift and set stage 1 sigma near 3 mV
+       together with the vpre capacitance.
+     - ``eye_width`` over mismatch; a burst with a 3-sigma offset (still open)
