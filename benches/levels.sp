@@ -22,15 +22,25 @@ cpadp outp 0 150f
 cpadn outn 0 150f
 crxd rxd 0 15f
 
+* driver held in one state by its own bias copy
+* At the DC point of the channel the decision stage sits at its threshold and both
+* driver switches are half on, which is no operating state, so the driver tail is
+* checked here with dp high and dn low instead.
+iref_driver vdd iref_driver dc 100u
+xbias_driver iref_driver 0 nbias_driver vbd_driver iwake_driver vdd 0 duiker_bias
+riwake_driver vdd iwake_driver 100k
+xdriver vdd 0 vbd_driver outp_driver outn_driver vdd 0 duiker_driver
+rload_driver outp_driver outn_driver 100
+
 .control
 set num_threads=1
 op
 
-* margin above saturation of every tail, sink and bleed device
+* margin above saturation of every tail, sink, bleed and helper source
 let margin_mv = 1e6
 let worst = 0
 let index = 0
-foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmt2r xrx.xdriver.xm1
+foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
   let index = index + 1
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin of $device: $&margin mV"
@@ -38,7 +48,7 @@ foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xco
     let margin_mv = margin
   end
 end
-foreach device xrx.xcore.xpre.xmb
+foreach device xrx.xcore.xpre.xmb xrx.xcore.xpost.xmh1 xrx.xcore.xpost.xmh2
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$device}.nsg13_lv_pmos[vdss]))
   echo "margin of $device: $&margin mV"
   if margin < margin_mv

@@ -23,36 +23,30 @@ ifill pdin 0 pwl(0 0 45.5n 0 45.55n 50u 46n 50u 46.05n 0 46.5n 0 46.55n 50u 47n 
 + 47.5n 0 47.55n 50u 48n 50u 48.05n 0 48.5n 0 48.55n 50u 49n 50u 49.05n 0 49.5n 0 49.55n 50u 50n 50u 50.05n 0)
 
 xpre pdin vpre nbias pd vdd 0 duiker_preamp
+xwvpre vpre 0 cparasitic C=4f
 xpost vpre op2 on2 vm fast nbias pd vdd 0 duiker_postamp
 
-* threshold replica of the first decision inverter
-xvp1 vma vm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xvp2 vm vm vma vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xvn1 vm vm vmb 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xvn2 vmb vm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-
-* first decision inverters with their wiring
-xpp1 opa op2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpp2 opy op2 opa vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpn1 opy op2 opb 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xpn2 opb op2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xnp1 ona on2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnp2 ony on2 ona vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnn1 ony on2 onb 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xnn2 onb on2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xcop op2 0 cparasitic C=10f
-xcon on2 0 cparasitic C=10f
+* decision stage with its threshold replica, and the channel wiring
+xdec op2 on2 pd dp dn rxd vm vdd 0 duiker_decision
+xwop op2 0 cparasitic C=6f
+xwon on2 0 cparasitic C=6f
+xwvm vm 0 cparasitic C=5f
+cdp dp 0 100f
+cdn dn 0 100f
 
 .control
 set num_threads=1
 
-* take the tail and replica headroom
+* take the tail, load and helper headroom
 op
 echo "postamp: operating point done"
 let tail1_margin_mv = 1000*(@n.xpost.xmt1.nsg13_lv_nmos[vds] - @n.xpost.xmt1.nsg13_lv_nmos[vdss])
 let tail2_margin_mv = 1000*(@n.xpost.xmt2.nsg13_lv_nmos[vds] - @n.xpost.xmt2.nsg13_lv_nmos[vdss])
 let stage2_margin_mv = 1000*(@n.xpost.xm21.nsg13_lv_nmos[vds] - @n.xpost.xm21.nsg13_lv_nmos[vdss])
-let replica_margin_mv = 1000*(@n.xpost.xm2r.nsg13_lv_nmos[vds] - @n.xpost.xm2r.nsg13_lv_nmos[vdss])
+let helper_margin_mv = 1000*(@n.xpost.xmh1.nsg13_lv_pmos[vds] - @n.xpost.xmh1.nsg13_lv_pmos[vdss])
+let trim_margin_mv = 1000*(@n.xpost.xmpt.nsg13_lv_pmos[vds] - @n.xpost.xmpt.nsg13_lv_pmos[vdss])
+let amp_tail_margin_mv = 1000*(@n.xpost.xmte.nsg13_lv_nmos[vds] - @n.xpost.xmte.nsg13_lv_nmos[vdss])
+let trim_ua = 1e6*@n.xpost.xmpt.nsg13_lv_pmos[ids]
 let tail1_v = v(xpost.t1)
 let op1_v = v(xpost.op1)
 let stage1_out_mv = 1000*(v(xpost.op1) - v(xpost.on1))
@@ -78,7 +72,7 @@ let f3db1_ghz = f3db1/1e9
 let f3db2_ghz = f3db2/1e9
 
 * run the 1010 pattern and the long run
-save v(op2) v(on2) v(vm) v(vpre) v(xpost.vlp) v(xpost.vsv)
+save v(op2) v(on2) v(vm) v(vpre) v(xpost.vlp) v(xpost.vsv) v(xpost.vcm)
 tran 5p 60n
 echo "postamp: transient done"
 
@@ -108,7 +102,10 @@ let swing2_mvpp = 2000*(op2_max - op2_min)
 echo "tail1_margin_mv = $&op1.tail1_margin_mv"
 echo "tail2_margin_mv = $&op1.tail2_margin_mv"
 echo "stage2_margin_mv = $&op1.stage2_margin_mv"
-echo "replica_margin_mv = $&op1.replica_margin_mv"
+echo "helper_margin_mv = $&op1.helper_margin_mv"
+echo "trim_margin_mv = $&op1.trim_margin_mv"
+echo "amp_tail_margin_mv = $&op1.amp_tail_margin_mv"
+echo "trim_ua = $&op1.trim_ua"
 echo "tail1_v = $&op1.tail1_v"
 echo "op1_v = $&op1.op1_v"
 echo "supply_ma = $&op1.supply_ma"

@@ -25,14 +25,14 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l14 lab=hn}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l15 lab=an}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l17 lab=on2}
-T {5u against 1u with the series pair: threshold 0.55 vdd (tt)} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5u against 3u with the series pair: pulls its output down within a bit at ss_cold} 360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN1n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l18 lab=an}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l19 lab=fn}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l21 lab=on2}
 T {matches MN5} 780 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN1Fn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN1Fn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l22 lab=fn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l24 lab=vss}
@@ -93,14 +93,14 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l58 lab=hp}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l59 lab=ap}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l61 lab=op2}
-T {5u against 1u with the series pair: threshold 0.55 vdd (tt)} 360 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MN1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5u against 3u with the series pair: pulls its output down within a bit at ss_cold} 360 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MN1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l62 lab=ap}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l63 lab=fp}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l65 lab=op2}
 T {matches MN5} 780 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=MN1Fp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=MN1Fp l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l66 lab=fp}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1280 520 0 1 {name=l68 lab=vss}
@@ -189,12 +189,12 @@ C {devices/lab_pin.sym} 440 1330 0 1 {name=l121 lab=vm}
 C {devices/lab_pin.sym} 440 1300 0 1 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 400 1300 0 0 {name=l123 lab=vm}
 T {input tied to output: vm} 360 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MN5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1270 0 1 {name=l124 lab=vm}
 C {devices/lab_pin.sym} 860 1330 0 1 {name=l125 lab=fr}
 C {devices/lab_pin.sym} 860 1300 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l127 lab=vm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=MN5F l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=MN5F l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1270 0 1 {name=l128 lab=fr}
 C {devices/lab_pin.sym} 1280 1330 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 1280 1300 0 1 {name=l130 lab=vss}

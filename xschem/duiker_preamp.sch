@@ -11,93 +11,95 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=pd}
 C {devices/iopin.sym} -400 -320 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=vss}
 T {duiker_preamp: common-gate input, cascode, sink, bleed and R_T} 0 -400 0 0 0.4 0.4 {}
-T {at 55 uA: pdin 0.21 < 0.24 (tt) < 0.26 V, vpre 0.92 < 1.00 (tt) < 1.09 V, bleed Vsd about 0.6 V} 0 -360.0 0 0 0.25 0.25 {}
+T {at 55 uA (ss_cold < tt < ff_hot): pdin 0.21 < 0.24 < 0.26 V, vpre 0.94 < 1.03 < 1.11 V, vx 0.44 < 0.60 < 0.76 V} 0 -360.0 0 0 0.25 0.25 {}
+T {vcg 0.83 < 0.79 < 0.71 V, vsn 0.53 < 0.47 < 0.39 V, vbp 0.28 < 0.45 < 0.63 V, vcg2 = vdd - 30 mV} 0 -335.0 0 0 0.25 0.25 {}
+T {Z_T 64.2 > 63.3 > 62.4 dBohm, f3dB 1.19 < 1.28 < 1.38 GHz with 200 fF photodiode and the post-amplifier on vpre; reference chain settles 12 ns after nbias at ss_cold} 0 -310.0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=pd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=pdb}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
-T {local pdb, min size} -80 248 0 0 0.2 0.2 {}
+T {local pdb} -80 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MNDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l5 lab=pdb}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 lab=pd}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 lab=vss}
-T {local pdb, min size} 340 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MN0 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local pdb} 340 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MN0 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l11 lab=sn0}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 lab=vss}
-T {nbias copy 50 uA, convention density} 760 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1260 200 0 0 {name=R0 w=0.5u l=68.8u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nbias copy 100 uA, pulls vbp down in 3 ns at wake-up} 760 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1260 200 0 0 {name=R0 w=0.5u l=34.4u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 170 0 0 {name=l13 lab=sn0}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l14 lab=vss}
-T {1 kohm = 500 ohm x 100/50} 1180 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 200 0 0 {name=MP0 l=0.3u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {500 ohm, as the nbias reference} 1180 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 200 0 0 {name=MP0 l=0.3u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l15 lab=sp0}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l16 lab=vbp}
 C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l18 lab=vdd}
-T {bleed and sink reference, 50 uA, 5 fingers} 1600 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=RP0 w=1u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {PMOS reference 100 uA, 10 fingers of 10 uA} 1600 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=RP0 w=2u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 170 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 2100 230 0 0 {name=l20 lab=sp0}
-T {100 mV degeneration, 2 kohm} 2020 248 0 0 0.2 0.2 {}
+T {1 kohm, 100 mV degeneration} 2020 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 200 0 0 {name=MB l=0.3u w=23u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 170 0 1 {name=l21 lab=sb}
 C {devices/lab_pin.sym} 2500 200 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 2540 230 0 1 {name=l23 lab=vx}
 C {devices/lab_pin.sym} 2540 200 0 1 {name=l24 lab=vdd}
-T {bleed 230 uA = 23/5 x 50 uA into the cascode node, Vsd about 0.5 V} 2440 248 0 0 0.2 0.2 {}
+T {bleed 230 uA = 23 fingers, Vsd about 0.5 V} 2440 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 200 0 0 {name=RB w=2u l=3.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2940 170 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 2940 230 0 0 {name=l26 lab=sb}
-T {bleed degeneration 435 ohm, ratio 5/23 of RP0 width-scaled} 2860 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MP2 l=0.3u w=6.6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {435 ohm, 100 mV} 2860 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MP2 l=0.3u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l27 lab=sp2}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l28 lab=vbp}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=vsn}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l30 lab=vdd}
-T {sink reference feed 60 uA, 6 fingers} -80 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 540 0 0 {name=RP2 w=1.2u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sink reference feed 180 uA, keeps vsn low-impedance} -80 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 540 0 0 {name=RP2 w=3.6u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l32 lab=sp2}
-T {1.67 kohm} 340 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 540 0 0 {name=MP3 l=0.3u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {556 ohm, 100 mV} 340 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 540 0 0 {name=MP3 l=0.3u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 510 0 1 {name=l33 lab=sp3}
 C {devices/lab_pin.sym} 820 540 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 860 570 0 1 {name=l35 lab=vcg}
 C {devices/lab_pin.sym} 860 540 0 1 {name=l36 lab=vdd}
-T {vcg replica feed 40 uA, 4 fingers} 760 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 540 0 0 {name=RP3 w=0.8u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vcg feed 120 uA, charges CG in 7 ns at ss_cold} 760 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 540 0 0 {name=RP3 w=2.4u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 510 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1260 570 0 0 {name=l38 lab=sp3}
-T {2.5 kohm} 1180 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 540 0 0 {name=MN3 l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {833 ohm, 100 mV} 1180 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 540 0 0 {name=MN3 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l39 lab=dn3}
 C {devices/lab_pin.sym} 1660 540 0 0 {name=l40 lab=vsn}
 C {devices/lab_pin.sym} 1700 570 0 1 {name=l41 lab=sn3}
 C {devices/lab_pin.sym} 1700 540 0 1 {name=l42 lab=vss}
-T {sink reference 60 uA, drain shifted down to the sink Vds} 1600 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 540 0 0 {name=RLV w=1u l=9.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sink reference 180 uA, drain shifted down to the sink Vds} 1600 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 540 0 0 {name=RLV w=3u l=9.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 510 0 0 {name=l43 lab=vsn}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l44 lab=dn3}
-T {150 mV shift so MN3 and MS see the same Vds} 2020 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2520 540 0 0 {name=RN3 w=2u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {836 ohm, 150 mV shift so that MN3 and MS see the same Vds} 2020 588 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2520 540 0 0 {name=RN3 w=6u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2520 510 0 0 {name=l45 lab=sn3}
 C {devices/lab_pin.sym} 2520 570 0 0 {name=l46 lab=vss}
-T {10 mV degeneration, 167 ohm} 2440 588 0 0 0.2 0.2 {}
+T {55 ohm, 10 mV degeneration} 2440 588 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 540 0 0 {name=MS l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 510 0 1 {name=l47 lab=pdin}
 C {devices/lab_pin.sym} 2920 540 0 0 {name=l48 lab=vsn}
 C {devices/lab_pin.sym} 2960 570 0 1 {name=l49 lab=sn4}
 C {devices/lab_pin.sym} 2960 540 0 1 {name=l50 lab=vss}
-T {sink 300 uA = 5 x MN3, low density for headroom at pdin} 2860 588 0 0 0.2 0.2 {}
+T {sink 300 uA = 10/6 x MN3, low density for headroom at pdin} 2860 588 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=RS w=10u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l51 lab=sn4}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l52 lab=vss}
-T {34 ohm, 5 x RN3 width} -80 928 0 0 0.2 0.2 {}
+T {33 ohm, RN3 x 6/10} -80 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 880 0 0 {name=MN5 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 850 0 1 {name=l53 lab=vcg2}
 C {devices/lab_pin.sym} 400 880 0 0 {name=l54 lab=vsn}
@@ -107,7 +109,7 @@ T {cascode gate drop current 30 uA} 340 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 840 880 0 0 {name=RN5 w=1u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 850 0 0 {name=l57 lab=sn5}
 C {devices/lab_pin.sym} 840 910 0 0 {name=l58 lab=vss}
-T {333 ohm, half of RN3 width} 760 928 0 0 0.2 0.2 {}
+T {330 ohm, RN3 x 6} 760 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 880 0 0 {name=RD w=1u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 850 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1260 910 0 0 {name=l60 lab=vcg2}
@@ -115,15 +117,15 @@ T {vcg2 = vdd - 20 mV, cascode gate near vdd} 1180 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 880 0 0 {name=CG2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 850 0 0 {name=l61 lab=vcg2}
 C {devices/lab_pin.sym} 1680 910 0 0 {name=l62 lab=vss}
-T {vcg2 decoupling 0.3 pF, small for wake-up} 1600 928 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 880 0 0 {name=CSN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {vcg2 decoupling 0.29 pF} 1600 928 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 880 0 0 {name=CSN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 850 0 0 {name=l63 lab=vsn}
 C {devices/lab_pin.sym} 2100 910 0 0 {name=l64 lab=vss}
-T {sink gate decoupling 0.15 pF, small for wake-up} 2020 928 0 0 0.2 0.2 {}
+T {sink gate decoupling 1.35 pF, worth 0.1 GHz of bandwidth; 180 uA charges it in 4 ns} 2020 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 880 0 0 {name=CBP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 850 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 2520 910 0 0 {name=l66 lab=vbp}
-T {bleed gate decoupling 0.15 pF to vdd} 2440 928 0 0 0.2 0.2 {}
+T {bleed gate decoupling 0.15 pF to vdd, small so that vbp settles fast} 2440 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 880 0 0 {name=M1 l=0.13u w=40.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 850 0 1 {name=l67 lab=vx}
 C {devices/lab_pin.sym} 2920 880 0 0 {name=l68 lab=vg1}
@@ -148,20 +150,20 @@ C {sg13g2_pr/rppd.sym} 1260 1220 0 0 {name=RT w=1u l=6u model=rppd body=vss spic
 C {devices/lab_pin.sym} 1260 1190 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1260 1250 0 0 {name=l80 lab=vpre}
 T {R_T 1.6 kohm} 1180 1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1220 0 0 {name=M1R l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1220 0 0 {name=M1R l=0.13u w=13.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1190 0 1 {name=l81 lab=vcg}
 C {devices/lab_pin.sym} 1660 1220 0 0 {name=l82 lab=vcg}
 C {devices/lab_pin.sym} 1700 1250 0 1 {name=l83 lab=vsr}
 C {devices/lab_pin.sym} 1700 1220 0 1 {name=l84 lab=vss}
-T {replica of one M1 finger at 40 uA} 1600 1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1220 0 0 {name=RSR w=1u l=25.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica of three M1 fingers at 120 uA} 1600 1268 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1220 0 0 {name=RSR w=3u l=25.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 1190 0 0 {name=l85 lab=vsr}
 C {devices/lab_pin.sym} 2100 1250 0 0 {name=l86 lab=vss}
-T {puts the replica source at the pdin level} 2020 1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 1220 0 0 {name=CG model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {2.25 kohm, puts the replica source at the pdin level} 2020 1268 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 1220 0 0 {name=CG model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1190 0 0 {name=l87 lab=vcg}
 C {devices/lab_pin.sym} 2520 1250 0 0 {name=l88 lab=vss}
-T {vcg decoupling 0.3 pF, charges in about 5 ns} 2440 1268 0 0 0.2 0.2 {}
+T {vcg decoupling 0.86 pF, worth 0.08 GHz of bandwidth} 2440 1268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1220 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1190 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2920 1220 0 0 {name=l90 lab=pdb}
