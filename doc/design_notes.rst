@@ -22,11 +22,16 @@ after pd fell. Its mirror chain and the CG gate (vcg) each carried a 1.35 pF
 decoupling capacitor, charged by 40 to 50 uA, so vcg needed about 25 ns to rise.
 The one-shot had ended by then, the LPF held the dark level of vpre, and the
 output stayed stuck for the whole burst (84 errors). The decoupling capacitors
-were cut to 0.15 to 0.3 pF. The preamplifier now conducts about 12 ns after pd
-falls, and the burst at tt recovers every bit with a wake time of 27.9 ns. The
-smaller vcg capacitor lowered the preamplifier's bandwidth from 1.56 to 1.27 GHz
-at tt, because the series gate resistor that peaks the input needs an AC ground
-behind it.
+were cut to 0.15 to 0.3 pF, and the burst at tt then recovered every bit with a
+wake time of 27.9 ns. The smaller vcg capacitor lowered the preamplifier's
+bandwidth from 1.56 to 1.27 GHz at tt, because the series gate resistor that
+peaks the input needs an AC ground behind it. The bias chain now carries two to
+three times more current (100 uA in the PMOS reference, 180 uA into the sink
+reference, 120 uA into the vcg replica), which charges 0.86 pF on vcg and
+1.35 pF on the sink gate in about 10 ns. The preamplifier's bandwidth is 1.28 GHz
+at tt, 1.19 GHz at ss_cold and 1.38 GHz at ff_hot (preamp testbench), short of
+the 1.5 GHz planned. The channel's eye is set mostly by offset and the decision
+stage, so this stays as it is for now.
 
 Bleed current into vpre had no headroom
 ---------------------------------------
@@ -52,13 +57,53 @@ Foot switches now sit under the stage 1, stage 2 and replica tails, and a header
 cuts the error amplifier. The post-amplifier draws 0.20 uA in power-down at
 ff_hot.
 
-Stage 2 wakes late at ss_cold
------------------------------
+Stage 2 woke late at ss_cold
+----------------------------
 
 At ss_cold with 65 uA of light the channel made 45 errors. Stage 2 began to work
 only about 50 ns after pd fell, because the servo's error amplifier, with a 25 uA
-tail, had to slew its 2 pF compensation capacitor up from vss. Stage 1's output
-was also only about 50 mV peak at this corner, so stage 2 barely limited.
+tail, had to slew its 2 pF compensation capacitor up from vss and the servo
+carried the whole stage 2 tail. Stage 1's output was also only about 50 mV peak
+at this corner, so stage 2 barely limited. The stage 2 tail is now a plain
+800 uA mirror from the post-amplifier's tail reference, present as soon as the
+bias is, and the servo drives only a PMOS trim that diverts 50 to 180 uA of it,
+with a 0.29 pF capacitor and a 6.8 kohm zero. PMOS helper sources carry part of
+stage 2's current, so its loads could rise to 5.4 kohm, and the post-amplifier
+gain went from 19.8 to 22.9 dB at tt. The channel now wakes in about 20 ns at tt
+and 29 ns at ss_cold.
+
+Crossing level of a replica half-circuit
+----------------------------------------
+
+The servo first held a quarter-size replica of the stage 2 half-circuit at vm.
+Its crossing level then depended on how the replica's current matched the main
+tail's, which gave a crossing error of about 28 mV sigma over mismatch, a large
+part of the eye. The servo now senses the common mode of op2 and on2 through two
+50 kohm resistors. While the tail and the helper sources stay saturated, the sum
+of op2 and on2 stays constant even when stage 2 limits (within 4 mV in a
+transient), so this common mode is the crossing level. The crossing error is
+about 2 mV sigma.
+
+First decision inverter too weak at ss_cold
+-------------------------------------------
+
+With the faster stage 2 in place, ss_cold still lost every bit: the first
+decision inverter, with a 1 um NMOS and its 1 um series footer, could not pull
+its output below about 0.38 V within one bit, so the 1010 preamble never reached
+the driver. The NMOS pair of the first inverters and of the vm replica was
+widened to 3 um. The threshold fell from 0.57 to 0.53 V at ss_cold, and the burst
+recovers every bit there with an eye of 0.91 UI at nominal devices.
+
+Servo amplifier tail in triode at ss_cold
+-----------------------------------------
+
+The lower vm left the servo amplifier's tail 28 mV above its saturation voltage
+at ss_cold (the levels row asks for 50 mV), and the stage 2 tail sat at 48 mV.
+The amplifier's input pair was widened from 24 to 72 um, which lowers its
+gate-source voltage, and the rsil degeneration of the tail reference and of both
+stage tails was shortened from 13 to 5 um, which keeps their ratios and gives
+each tail about 6 mV more. The smallest margin at ss_cold is now 52 mV, and the
+servo's phase margin is 59 to 73 degrees over the corners.
 
 Burst latency beyond two bit times
 ----------------------------------
@@ -75,6 +120,14 @@ Noise sweep end point
 ngspice's decade sweep ends at the last point below its stop frequency, so a
 sweep to 1.5 GHz stopped at 1.479 GHz and the integration refused it. The noise
 testbench now sweeps to 2 GHz and the integration interpolates at 1.5 GHz.
+
+Noise of the poly resistors
+---------------------------
+
+A lone rppd of about 1.6 kohm in parallel with an rhigh of about 6.2 kohm gave
+4.65 nV per root hertz in ngspice's noise analysis, against 4.62 from 4kTR, so
+the kit's poly resistors make thermal noise and the noise testbench counts R_T
+and the post-amplifier loads.
 
 Time step of the burst testbench
 --------------------------------

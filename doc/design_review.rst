@@ -119,9 +119,10 @@ Cases found later
      - A burst whose preamble starts after the one-shot has ended is acquired only
        by the slow tau, so about 60 payload bits are lost.
      - serious
-     - The port table gives the latest preamble start after pd falls, and the
-       preamble must continue past the longest t_acq.
-     - a burst run with a late preamble start (still open)
+     - The port table now allows the preamble to start at most 5 ns after pd
+       falls, and the preamble lasts 100 bits (50 ns), past the longest t_acq.
+     - ``late_preamble`` row, the burst with the preamble 5 ns late, at every
+       corner
    * - S3
      - Both clock edges can alternate cleanly on the preamble, and a checker that
        prefers one may keep the edge beside the transitions.
@@ -135,4 +136,40 @@ Cases found later
      - serious
      - Budget offset as the full crossing shift and set stage 1 sigma near 3 mV
        together with the vpre capacitance.
-     - ``eye_width`` over mismatch; a burst with a 3-sigma offset (still open)
+     - ``eye_width`` over mismatch; a burst with a 3-sigma offset (still open,
+       listed)
+
+Changes to the architecture
+---------------------------
+
+The first channel simulations changed the post-amplifier's servo and stage 2
+(see the design notes). The changed plan was reviewed in the same way, by hand,
+by a reviewer who had only the requirements, the plan and the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_cold, when stage 2 limits on a long run, its tail node falls by about
+       50 mV, which leaves the stage 2 tail and the helper sources near triode. The
+       sum of op2 and on2 is then no longer constant, and the sensed common mode can
+       move the crossing level by more than 20 mV over long runs.
+     - minor
+     - Not yet fixed. Widening the stage 2 tail and the helper sources, or raising
+       stage 1's output common mode, restores the headroom.
+     - ``eye_width`` at ss_cold over mismatch; a transient headroom row (still
+       open)
+   * - C2
+     - The common-mode sense (2 x 50 kohm) and the error amplifier's input
+       capacitance make a pole near 40 to 55 MHz that a hand estimate puts below
+       the compensation zero, with 30 to 50 degrees of phase margin.
+     - minor
+     - None needed on the schematic: the servo testbench gives 59 to 73 degrees.
+       It must be checked again with the extracted wiring on vcm.
+     - ``servo_stability`` at every corner

@@ -59,7 +59,30 @@ first payload bits are lost.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells as xschem netlists with
+estimated wire loads, no layout extracted yet), simulated by `signoff run
+signoff/duiker.toml` through `make test`. The corners are tt (1.2 V, 27 C), ss_cold
+(ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives),
+for 45 and 65 uA average light, with 5 fixed-seed mismatch samples at each corner
+where the row asks for them.
+
+| Figure | Limit | Result | Status |
+|---|---|---|---|
+| errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
+| errors, every corner and mismatch sample | 0 | 0 in 27 of 30 runs; three ss_cold samples lose every bit | open |
+| eye width at the driver output | at least 0.55 UI | 0.64 to 0.94 UI at tt and ff_hot; 0.46 UI in one ss_cold sample, 0 in the three failing ones | open |
+| driver swing, differential | at least 200 mVpp | 232 to 330 mVpp in 27 runs; 14 to 37 mVpp in the three failing ss_cold runs | open |
+| wake-up to the first correct bit | at most 50 ns | 15 to 32 ns in 27 runs; the three failing ss_cold runs never recover | open |
+| input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.35 to 0.45 uA rms | met |
+| active power at tt | at most 17 mW | 11.0 mW | met |
+| power-down current, ff_hot | at most 10 uA | 1.87 uA | met |
+| servo phase margin | at least 45 degrees | 59 to 73 degrees | met |
+| errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
+| headroom of tails, sink, bleed and helpers (project row) | at least 50 mV | 52 mV (ss_cold, 20 uA) | met |
+| errors at 2.5 Gb/s, tt (stretch) | 0 | 0 | met |
+
+The self-test logic, the model, the drawn core and the datasheet are not built
+yet. Every open item, with its measured figure, is listed in `signoff/pending`.
 
 ## Using it
 
