@@ -133,6 +133,8 @@ Time step of the burst testbench
 --------------------------------
 
 The burst testbench limits its step to 5 ps. One typical burst (tt, 55 uA) was
-run outside CI at 5 ps and at 1 ps with the same netlist. The eye width was
-0.8236 UI and 0.8239 UI, the swing 275.0 mV in both, and ngspice's analysis time
-71 s and 306 s.
+run outside CI at 5 ps and at 1 ps with the same netlist, once on the first-cut
+core and once on the present one. The eye widths were 0.8236 and 0.8239 UI on
+the first cut and 0.9418 and 0.9418 UI on the present core, the swing agreed
+within 0.01 mV, and ngspice's analysis time was 55 to 71 s at 5 ps against 252
+to 306 s at 1 ps.
