@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 840 1530 0 0 {name=l144 lab=vm}
 C {devices/lab_pin.sym} 840 1590 0 0 {name=l145 lab=vss}
 T {wire to the servo} 780 1610 0 0 0.2 0.2 {}
 T {Levels} -1400 -120 0 0 0.4 0.4 {}
-T {vm 0.57 (ss_cold) < 0.66 (tt) < 0.76 V (ff_hot)} -1400 -90 0 0 0.3 0.3 {}
-T {replica current 3 (ss_cold) < 28 (tt) < 80 uA (ff_hot)} -1400 -60 0 0 0.3 0.3 {}
+T {vm 0.53 (ss_cold) < 0.59 (tt) < 0.65 V (ff_hot)} -1400 -90 0 0 0.3 0.3 {}
+T {replica current rises from ss_cold to ff_hot; none in power-down} -1400 -60 0 0 0.3 0.3 {}
 T {op2, on2 from 0.3 V to vdd, crossing at vm} -1400 -30 0 0 0.3 0.3 {}
 T {an to dn rail to rail, path delay 225 ps (tt)} -1400 0 0 0 0.3 0.3 {}
 T {supply 0.51 mA at 2 Gb/s (tt)} -1400 30 0 0 0.3 0.3 {}
