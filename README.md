@@ -11,8 +11,9 @@ single-input differential-output (SIDO) post-amplifier compares vpre with a
 low-pass copy of itself (vlp), which removes the average photocurrent and the
 preamplifier offset without trim. The LPF runs with a fast time constant for
 about 30 ns after power-up, while the 1010 preamble arrives, and with a slow one
-(at least 50 ns) during the payload. Stage 2 of the post-amplifier limits, and a
-replica servo holds its crossing level at the threshold of the decision stage.
+(at least 50 ns) during the payload. Stage 2 of the post-amplifier limits. A
+servo senses the common mode of its outputs and trims its tail so that they cross
+at vm, the threshold of a replica of the first decision inverter.
 Two tapered inverter pairs make rail-to-rail data, and a 5.5 mA current-mode
 driver with 50 ohm back-termination drives the line. An rsil-degenerated
 current mirror, fed from a 100 uA reference that the parent chip gates off in
