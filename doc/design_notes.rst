@@ -138,3 +138,16 @@ core and once on the present one. The eye widths were 0.8236 and 0.8239 UI on
 the first cut and 0.9418 and 0.9418 UI on the present core, the swing agreed
 within 0.01 mV, and ngspice's analysis time was 55 to 71 s at 5 ps against 252
 to 306 s at 1 ps.
+
+Preamble lost at ss_cold in three mismatch samples
+--------------------------------------------------
+
+In three of the ten ss_cold mismatch runs of the burst (45 uA samples 1 and 5,
+65 uA sample 5) the driver output does not reproduce the 1010 preamble, so the
+measurement finds no latency and counts all 160 bits as errors. In 45 uA sample
+5, the servo's trim gate (vsv) starts at vdd, where power-down leaves it, and
+needs until about 45 ns to settle. Until then the crossing level of stage 2 sits
+off vm, one decision path stays high through most of the preamble, and correct
+bits appear only after about 60 ns. This is not fixed yet. A start point for the
+trim gate near its operating value, or a faster servo while fast is high, are the
+candidates, and the rows stay in signoff/pending until then.

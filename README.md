@@ -70,9 +70,9 @@ where the row asks for them.
 | Figure | Limit | Result | Status |
 |---|---|---|---|
 | errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
-| errors, every corner and mismatch sample | 0 | 0 in 27 of 30 runs; three ss_cold samples lose every bit | open |
+| errors, every corner and mismatch sample | 0 | 0 in 27 of 30 runs; in three ss_cold samples the output does not reproduce the preamble, so every bit counts as wrong | open |
 | eye width at the driver output | at least 0.55 UI | 0.64 to 0.94 UI at tt and ff_hot; 0.46 UI in one ss_cold sample, 0 in the three failing ones | open |
-| driver swing, differential | at least 200 mVpp | 232 to 330 mVpp in 27 runs; 14 to 37 mVpp in the three failing ss_cold runs | open |
+| driver swing, differential | at least 200 mVpp | 232 to 330 mVpp in 27 runs; 14 to 37 mVpp in the three failing ss_cold runs, sampled at zero delay because no latency is found | open |
 | wake-up to the first correct bit | at most 50 ns | 15 to 32 ns in 27 runs; the three failing ss_cold runs never recover | open |
 | input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.35 to 0.45 uA rms | met |
 | active power at tt | at most 17 mW | 11.0 mW | met |
