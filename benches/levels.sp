@@ -38,10 +38,7 @@ op
 
 * margin above saturation of every tail, sink, bleed and helper source
 let margin_mv = 1e6
-let worst = 0
-let index = 0
 foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
-  let index = index + 1
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin of $device: $&margin mV"
   if margin < margin_mv
