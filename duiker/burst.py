@@ -11,9 +11,6 @@ from duiker import prbs
 from duiker.waveform import (MeasurementError, average, check_time, crossings, read_table,
                              read_values, sample)
 
-LOCK_BITS = 32
-
-
 @dataclass
 class Burst:
     """What the bench sent: bit k of bits is lit from t0 + k ui to t0 + (k + 1) ui."""
@@ -25,44 +22,32 @@ class Burst:
 
 
 def latency(time, vdiff, burst):
-    """Delay from a lit bit to its output, found on the preamble.
+    """Delay from a lit bit to its output, found by the best alignment of the segment.
 
-    The phase comes from the crossings of the last preamble bits, each matched to the
-    one bit boundary of the same direction that lies less than two bit times before
-    it. The whole number of bit pairs comes from the first missing crossing, where the
-    burst stops alternating. None where the output does neither.
+    The phase is the circular mean of the crossings over the segment, taken against
+    the bit boundaries. The whole number of bits is the one for which the output,
+    sampled at the bit centres, agrees with the sent segment in the most bits, so a
+    channel that acquires late on the preamble still has its segment judged. None
+    where the segment has no crossing.
     """
-    start = burst.t0 + (burst.preamble_bits - LOCK_BITS) * burst.ui
-    stop = burst.t0 + burst.preamble_bits * burst.ui
-    phases = []
-    for moment, direction in crossings(time, vdiff, 0.0, start, stop):
-        for index in range(1, len(burst.bits)):
-            rising = burst.bits[index] == 1 and burst.bits[index - 1] == 0
-            falling = burst.bits[index] == 0 and burst.bits[index - 1] == 1
-            if (direction > 0 and rising) or (direction < 0 and falling):
-                delay = moment - (burst.t0 + index * burst.ui)
-                if 0.0 <= delay < 2.0 * burst.ui:
-                    phases.append(delay)
-                    break
-    if not phases:
+    found = crossings(time, vdiff, 0.0, burst.t0 + burst.preamble_bits * burst.ui)
+    if not found:
         return None
-    phase = float(np.median(phases))
+    angles = 2.0 * np.pi * (np.array([moment for moment, _ in found]) - burst.t0) / burst.ui
+    phase = burst.ui * (np.angle(np.mean(np.exp(1j * angles))) / (2.0 * np.pi) % 1.0)
 
-    # find the last boundary of the alternating run and its crossing
-    last = next((index - 1 for index in range(burst.preamble_bits - LOCK_BITS + 1, len(burst.bits))
-                 if burst.bits[index] == burst.bits[index - 1]), None)
-    if last is None:
-        return None
-    moments = [moment for moment, _ in crossings(time, vdiff, 0.0, start)]
-    gaps = [index for index in range(len(moments) - 1)
-            if moments[index + 1] - moments[index] > 1.5 * burst.ui]
-    if not gaps:
-        return None
-    coarse = moments[gaps[0]] - (burst.t0 + last * burst.ui)
-    pairs = round((coarse - phase) / (2.0 * burst.ui))
-    if abs(coarse - phase - 2.0 * burst.ui * pairs) > 0.25 * burst.ui or pairs < 0:
-        return None
-    return phase + 2.0 * burst.ui * pairs
+    # try each whole number of bits that keeps the burst inside the record
+    segment = np.array(burst.bits[burst.preamble_bits:])
+    centres = burst.t0 + (np.arange(burst.preamble_bits, len(burst.bits)) + 0.5) * burst.ui
+    best = None
+    for bits in range(len(burst.bits)):
+        delay = phase + bits * burst.ui
+        if centres[-1] + delay > time[-1]:
+            break
+        wrong = int(np.count_nonzero((sample(time, vdiff, centres + delay) > 0.0) != segment))
+        if best is None or wrong < best[0]:
+            best = (wrong, delay)
+    return None if best is None else float(best[1])
 
 
 def eye_width(time, vdiff, burst, delay, moments):

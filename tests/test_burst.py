@@ -62,6 +62,33 @@ def test_latency_longer_than_two_bits():
     assert figures["errors"] == 0
 
 
+def test_late_acquisition_keeps_the_segment():
+    # the preamble never comes through, the segment comes back whole and two bits late
+    figures = run(delay=2.3 * UI, dead_bits=100)
+    assert figures["errors"] == 0
+    assert figures["latency_ps"] == pytest.approx(1e12 * 2.3 * UI, abs=2)
+    # bit 98 (a one held low) is the last wrong bit, so bit 99 is the first good one
+    expected = T0 + 99.5 * UI + 2.3 * UI - (T0 + 50e-12)
+    assert figures["wake_ns"] == pytest.approx(1e9 * expected, abs=0.01)
+
+
+def test_phase_next_to_a_bit_boundary():
+    # crossings fall on both sides of a boundary, so a plain median of the phase would fail
+    edges = transitions()
+    shifts = {index: (8e-12 if number % 2 else -8e-12) for number, index in enumerate(edges)}
+    figures = run(delay=UI - 4e-12, shifts=shifts)
+    assert figures["errors"] == 0
+    assert figures["latency_ps"] == pytest.approx(1e12 * (UI - 4e-12), abs=3)
+    assert figures["eye_width_ui"] == pytest.approx(1.0 - 16e-12 / UI, abs=0.01)
+
+
+def test_wrong_whole_bit_is_not_chosen():
+    # a latency of three bits and a half must not be taken as half a bit
+    figures = run(delay=3.5 * UI)
+    assert figures["errors"] == 0
+    assert figures["latency_ps"] == pytest.approx(1e12 * 3.5 * UI, abs=2)
+
+
 def test_swing_is_peak_to_peak_differential():
     assert run()["swing_mvpp"] == pytest.approx(275.0, rel=1e-3)
     assert run(amplitude=2 * AMPLITUDE)["swing_mvpp"] == pytest.approx(550.0, rel=1e-3)
