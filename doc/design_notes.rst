@@ -151,3 +151,16 @@ off vm, one decision path stays high through most of the preamble, and correct
 bits appear only after about 60 ns. This is not fixed yet. A start point for the
 trim gate near its operating value, or a faster servo while fast is high, are the
 candidates, and the rows stay in signoff/pending until then.
+
+Latency taken from the preamble alone
+-------------------------------------
+
+The burst measurement found the channel's latency on the last 32 preamble bits.
+When the output did not reproduce the preamble (ss_cold, 45 uA, mismatch sample
+5), it found none and counted all 160 segment bits as wrong, although the segment
+came back whole and two bits late, so the errors and the wake time told the same
+story twice. The latency is now the phase of the segment's zero crossings (their
+circular mean against the bit boundaries) plus the whole number of bits that best
+aligns the received segment with the sent one. A channel that acquires late then
+shows its late acquisition in the wake time alone. The burst record runs 8 bits
+past the burst, so a latency of up to about 7 bits can be found.
