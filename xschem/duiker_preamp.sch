@@ -76,7 +76,7 @@ C {sg13g2_pr/rppd.sym} 1260 540 0 0 {name=RP3 w=4u l=7.4u model=rppd body=vss sp
 C {devices/lab_pin.sym} 1260 510 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1260 570 0 0 {name=l38 lab=sp3}
 T {500 ohm, 100 mV} 1180 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 540 0 0 {name=MN3 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 540 0 0 {name=MN3 l=0.2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l39 lab=dn3}
 C {devices/lab_pin.sym} 1660 540 0 0 {name=l40 lab=vsn}
 C {devices/lab_pin.sym} 1700 570 0 1 {name=l41 lab=sn3}
@@ -92,12 +92,12 @@ C {sg13g2_pr/rsil.sym} 2520 540 0 0 {name=RN3 w=6u l=47u model=rsil body=vss spi
 C {devices/lab_pin.sym} 2520 510 0 0 {name=l45 lab=sn3}
 C {devices/lab_pin.sym} 2520 570 0 0 {name=l46 lab=vss}
 T {55 ohm, 10 mV degeneration} 2440 588 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 540 0 0 {name=MS l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 540 0 0 {name=MS l=0.2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 510 0 1 {name=l47 lab=pdin}
 C {devices/lab_pin.sym} 2920 540 0 0 {name=l48 lab=vsn}
 C {devices/lab_pin.sym} 2960 570 0 1 {name=l49 lab=sn4}
 C {devices/lab_pin.sym} 2960 540 0 1 {name=l50 lab=vss}
-T {sink 300 uA = 10/6 x MN3, low density for headroom at pdin} 2860 588 0 0 0.2 0.2 {}
+T {sink 300 uA = 10/6 x MN3, 6 uA/um for headroom at pdin} 2860 588 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=RS w=10u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l51 lab=sn4}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l52 lab=vss}
@@ -112,10 +112,10 @@ C {sg13g2_pr/rsil.sym} 840 880 0 0 {name=RN5 w=1u l=47u model=rsil body=vss spic
 C {devices/lab_pin.sym} 840 850 0 0 {name=l57 lab=sn5}
 C {devices/lab_pin.sym} 840 910 0 0 {name=l58 lab=vss}
 T {330 ohm, RN3 x 6} 760 928 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 880 0 0 {name=RD w=1u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 880 0 0 {name=RD w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 850 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1260 910 0 0 {name=l60 lab=vcg2}
-T {200 ohm, vcg2 = vdd - 10 mV; a higher vx keeps M1 50 mV clear at ss_cold with 90 uA} 1180 928 0 0 0.2 0.2 {}
+T {100 ohm, vcg2 = vdd - 5 mV; a higher vx keeps M1 50 mV clear at ss_cold with 90 uA} 1180 928 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 880 0 0 {name=CG2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 850 0 0 {name=l61 lab=vcg2}
 C {devices/lab_pin.sym} 1680 910 0 0 {name=l62 lab=vss}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1660 1220 0 0 {name=l82 lab=vcg}
 C {devices/lab_pin.sym} 1700 1250 0 1 {name=l83 lab=vsr}
 C {devices/lab_pin.sym} 1700 1220 0 1 {name=l84 lab=vss}
 T {replica of five M1 fingers at 200 uA; 1.6 kohm source impedance sets the vcg time constant} 1600 1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1220 0 0 {name=RSR w=3u l=15.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1220 0 0 {name=RSR w=3u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 1190 0 0 {name=l85 lab=vsr}
 C {devices/lab_pin.sym} 2100 1250 0 0 {name=l86 lab=vss}
 T {1.4 kohm, puts the replica source at the pdin level} 2020 1268 0 0 0.2 0.2 {}
