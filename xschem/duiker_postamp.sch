@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1240 2580 0 0 {name=l168 lab=pdb}
 C {devices/lab_pin.sym} 1280 2610 0 1 {name=l169 lab=vsv}
 C {devices/lab_pin.sym} 1280 2580 0 1 {name=l170 lab=vdd}
 T {holds vsv on the preset in pd} 1180 2628 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2580 0 0 {name=MPR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2580 0 0 {name=MPR l=1u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 2550 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 1660 2580 0 0 {name=l172 lab=vpr}
 C {devices/lab_pin.sym} 1700 2610 0 1 {name=l173 lab=vpr}
@@ -309,14 +309,14 @@ C {devices/lab_pin.sym} 2500 2580 0 0 {name=l178 lab=pd}
 C {devices/lab_pin.sym} 2540 2610 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 2540 2580 0 1 {name=l180 lab=vss}
 T {preset foot, off while awake} 2440 2628 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RDA w=0.5u l=88u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RDA w=0.5u l=89u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2890 0 0 {name=l181 lab=vm}
 C {devices/lab_pin.sym} 0 2950 0 0 {name=l182 lab=vref}
-T {level reference vref = 0.56 vm, about 1 uA from the replica} -80 2968 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 2920 0 0 {name=RDB w=0.5u l=112u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {vref = 0.28 vm + 0.38 te, and te = vm - Vgs of ME2} -80 2968 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 2920 0 0 {name=RDB w=0.5u l=73.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 2890 0 0 {name=l183 lab=vref}
 C {devices/lab_pin.sym} 420 2950 0 0 {name=l184 lab=vss}
-T {0.56 puts t2 inside the stage 2 window from ss_cold to ff_hot} 340 2968 0 0 0.2 0.2 {}
+T {t2 falls with Vt: 0.22 V at ss_cold for stage 2 swing, 0.35 V at ff_hot for the M11 window} 340 2968 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 2920 0 0 {name=MLH l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 2890 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 820 2920 0 0 {name=l186 lab=pd}
@@ -393,3 +393,13 @@ C {sg13g2_pr/cap_cpara.sym} 840 3600 0 0 {name=CW5 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 840 3570 0 0 {name=l229 lab=vlp}
 C {devices/lab_pin.sym} 840 3630 0 0 {name=l230 lab=vss}
 T {LPF end wiring} 760 3648 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 3600 0 0 {name=RDT w=0.5u l=67.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1260 3570 0 0 {name=l231 lab=te}
+C {devices/lab_pin.sym} 1260 3630 0 0 {name=l232 lab=vrt}
+T {Vt term of the level reference} 1180 3648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3600 0 0 {name=MRT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3570 0 1 {name=l233 lab=vref}
+C {devices/lab_pin.sym} 1660 3600 0 0 {name=l234 lab=pdb}
+C {devices/lab_pin.sym} 1700 3630 0 1 {name=l235 lab=vrt}
+C {devices/lab_pin.sym} 1700 3600 0 1 {name=l236 lab=vss}
+T {opens the te path in pd, where ME1 would pull te up and the mirror would lift vsv} 1600 3648 0 0 0.2 0.2 {}
