@@ -36,9 +36,9 @@ rload_driver outp_driver outn_driver 100
 set num_threads=1
 op
 
-* margin above saturation of every tail, sink, bleed and helper source
+* margin above saturation of every tail, sink, bleed, helper and input-pair device
 let margin_mv = 1e6
-foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
+foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xm11 xrx.xcore.xpost.xm12 xrx.xcore.xpost.xm21 xrx.xcore.xpost.xm22 xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin of $device: $&margin mV"
   if margin < margin_mv
