@@ -148,9 +148,11 @@ measurement finds no latency and counts all 160 bits as errors. In 45 uA sample
 5, the servo's trim gate (vsv) starts at vdd, where power-down leaves it, and
 needs until about 45 ns to settle. Until then the crossing level of stage 2 sits
 off vm, one decision path stays high through most of the preamble, and correct
-bits appear only after about 60 ns. This is not fixed yet. A start point for the
-trim gate near its operating value, or a faster servo while fast is high, are the
-candidates, and the rows stay in signoff/pending until then.
+bits appear only after about 60 ns. A replica diode now holds the trim gate near
+its operating value in power-down, the LPF's fast path no longer loads vpre, and
+a level loop gives stage 2 its window. The burst at ss_cold then gave 0 errors
+and a wake of 19 to 22 ns in all ten mismatch runs (``signoff sim
+signoff/duiker.toml burst --corner ss_cold --samples 5``).
 
 Latency taken from the preamble alone
 -------------------------------------
@@ -164,3 +166,54 @@ circular mean against the bit boundaries) plus the whole number of bits that bes
 aligns the received segment with the sent one. A channel that acquires late then
 shows its late acquisition in the wake time alone. The burst record runs 8 bits
 past the burst, so a latency of up to about 7 bits can be found.
+
+vpre settling 10 ns after pd falls
+----------------------------------
+
+The preamplifier testbench measures vpre 10 ns after pd falls, with fast high as
+in the acquisition window, against its final value (row ``vpre_settle``, at most
+2 mV). Three attempts were made and the row stays open at ss_cold.
+
+1. The sink reference was given a drain held at the pdin level, a 200 uA vcg
+   replica and decoupling returned to the local pdb. With fast low vpre came
+   within 1.3 mV at every corner (29, 134 and 13 mV before), but with fast high
+   the LPF capacitor, then still switched onto vpre, left 9.3, 28 and 1.2 mV at
+   tt, ss_cold and ff_hot.
+2. The fast path was moved behind a switch and 11.7 kohm of series resistance.
+   This gave 1.6, 3.9 and 1.6 mV with fast high. At ss_cold the bleed reference
+   vbp settles only about 10 ns after pd falls, vcg follows at 12 to 15 ns, and
+   the LPF capacitor, still 57 mV above its final level 10 ns after pd falls,
+   pulls vpre up through the fast path.
+3. A capacitor of 0.22 pF from vbp to a buffered copy of pd was tried, so that pd
+   falling pulls vbp toward its operating level. vbp then came within 104 mV
+   at 8 ns instead of 187 mV, and with fast low vpre came within 0.17 mV, but
+   with fast high vpre moved later with the LPF and read 4.5 mV (4.9 mV with
+   0.38 pF). The change was not kept.
+
+The wake time at ss_cold (first correct bit 19 to 22 ns after pd falls, with the
+aim at 35 ns) shows that acquisition is not held back by this. Meeting the row
+needs the bias to settle in well under its 10 ns budget at ss_cold.
+
+Duty-cycle distortion in the decision stage
+-------------------------------------------
+
+With the present post-amplifier the burst at ss_cold gave an eye of 0.435 to
+0.75 UI over the mismatch samples. Saving op2/on2 and dp/dn in sample 4 (45 uA)
+showed where it closes. At op2-on2 rising and falling crossings lie 0.04 UI apart
+with a spread of about 0.05 UI, so the eye there is about 0.9 UI wide. At dp-dn
+they lie 0.19 UI apart with a spread of 0.3 UI, and dp and dn have means of 0.42
+and 0.65 V, so the two chains run at different duty cycles. Each chain compares
+one output with its own inverter threshold, so the edges of the two chains do
+not move together.
+
+Stage 1 offset of 9 mV
+----------------------
+
+The kit gives the stage 1 input devices (32 um by 0.13 um each) 1.9 mV of
+threshold sigma, so the pair has 2.7 mV and 3 sigma is about 8 mV. The offset
+burst widens the input device on vpre in a copy of the post-amplifier netlist by
+1.0954 or 0.9128, which puts op1-on1 at -25.2 or +25.2 mV at DC, 9.0 mV at the
+input with the stage 1 gain of 2.79 at ss_cold. The burst at ss_cold then gave
+3 to 18 errors. At op2-on2 the rising and falling crossings moved 0.22 UI apart
+and the eye there stayed about 0.7 UI wide, but the decision chains dropped every
+second edge of the narrowed pulses.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The channel plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each finding below was worked as a concrete case by
-hand, and the plan was changed before any block was drawn. A second set of cases
-was found later by reading the plan and the specification. The last column names
-the testbench or run that shows the fix, or the part still to come that will.
+specification and the plan. Each finding below was stated as a concrete failing
+case with its numbers, and the plan was changed before any block was drawn. A
+second set of cases was found later by reading the plan and the specification.
+The last column names the testbench or run that shows the fix, or the part still
+to come that will.
 
 Findings on the plan
 --------------------
@@ -139,12 +140,117 @@ Cases found later
      - ``eye_width`` over mismatch; a burst with a 3-sigma offset (still open,
        listed)
 
+Findings on the first channel
+-----------------------------
+
+The first channel was reviewed from its burst waveforms at tt and in the failing
+ss_cold samples, with the post-amplifier, servo and decision nodes saved, and from
+its netlists device by device. Figures below are from the schematic, from the
+runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With fast high the LPF capacitor loaded vpre through its switch and halved
+       the preamble at stage 1 (op1-on1 81 mVpp in the window against 165 mVpp
+       after it, tt, 45 uA), so the first correct bit came only when the window
+       ended.
+     - serious
+     - The fast path is a PMOS switch in series with 7.8 kohm of rppd and 3.9 kohm
+       of rsil, so it no longer loads vpre at 1 GHz. Stage 1 swing with fast high
+       is 0.92 to 0.95 of the swing with fast low, and wake is 9.9 ns at tt and
+       18 to 22 ns at ss_cold.
+     - fixed: ``fast_swing`` row (``postamp``) and ``wake`` at every corner
+   * - D2
+     - vpre still moved about 20 ns after pd fell, and op2-on2 carried a mean of
+       +170 to +340 mV while the preamble arrived.
+     - serious
+     - The cascode gate reference has a 200 uA replica, M1S holds the sink
+       mirror's drain, and the bias capacitors return to the local pdb so that pd
+       falling lifts them toward their operating values. vpre is within 1.6 mV of
+       its final value 10 ns after pd falls at tt and ff_hot, but 3.9 mV at
+       ss_cold, where the M1 gate settles at 12 to 15 ns and the LPF capacitor
+       still pulls vpre through the fast path.
+     - open at ss_cold: ``vpre_settle`` row (``preamp``), listed in the pending
+       list; wake at ss_cold is met with 13 ns to spare
+   * - D3
+     - The two decision chains decided each output on its own, so a differential
+       offset left one chain stuck (ss_cold 45 uA sample 5). With the present
+       post-amplifier the chains still add 0.14 to 0.19 UI of duty-cycle
+       distortion at ss_cold, and drop every second edge with a 9 mV stage 1
+       offset.
+     - serious
+     - DECISION_FIX
+     - DECISION_ROW
+   * - D4
+     - The servo's trim gate started at vdd in power-down and settled at about
+       45 ns at ss_cold.
+     - serious
+     - A diode-connected replica holds the trim gate at its operating value in
+       power-down. At the end of power-down it lies within -40 to +20 mV of its
+       operating value at the three corners (-68 to +44 mV over the mismatch
+       samples).
+     - fixed: ``trim_start`` row (``servo``); ``wake`` at every corner
+   * - D5
+     - Stage 1 had a gain of about 2, and a stage 1 offset near 3 mV sigma took a
+       large share of the swing at ss_cold (eye 0.456 UI in 65 uA sample 1).
+     - serious
+     - OFFSET_FIX
+     - OFFSET_ROW
+   * - D6
+     - Stage 2 had no DC window over the corners: its pair sat in triode at
+       ff_hot and its tail had 59 mV at ss_cold.
+     - serious
+     - A level loop trims the stage 1 tail so that the stage 2 tail node sits at
+       0.28 vm plus 0.38 of a servo-pair Vgs below vm, which follows the corner.
+       The stage 2 pair keeps 99 to 160 mV above saturation and its tail 82 to
+       155 mV; the new loop has 55 to 64 degrees of phase margin over corners and
+       samples.
+     - fixed: ``levels`` row extended to M11, M12, M21 and M22;
+       ``level_loop_stability`` row (``servo``)
+   * - D7
+     - The fixed stage 2 tail left the PMOS trim 29.7 uA at ss_cold, and about one
+       sample in seven needed a negative trim.
+     - serious
+     - The stage 2 tail is cut so that the trim carries 116 to 172 uA at the three
+       corners and 81 to 215 uA over the mismatch samples.
+     - fixed: ``trim_current`` row (``servo``, five samples)
+   * - D8
+     - The end of the fast window froze a ripple of up to 19% of the preamble on
+       vlp (tau_fast 0.83 ns at ff_hot).
+     - minor
+     - The fast path resistance sets tau_fast to 2.6 to 3.9 ns, and the step on
+       vlp when the window ends is 1.2 to 1.4 mV.
+     - fixed: ``fast_tau`` and ``slow_tau`` rows (``postamp``)
+   * - D9
+     - The preamplifier cascode carried only 21 uA more than the light at
+       ss_cold.
+     - minor
+     - The sink reference MN3 has its drain held at the pdin level by M1S, so the
+       sink tracks its reference at every corner and sink less bleed is 57 to
+       91 uA (was 21 to 90 uA). M1C carries 112 to 148 uA at 55 uA of light.
+     - fixed: ``levels`` row at 20 and 90 uA, which includes M1C
+   * - D10
+     - The latency came from the last preamble bits alone, so a segment that came
+       back correct but late read 160 errors.
+     - serious
+     - The measurement takes the phase from every crossing of the segment and the
+       whole-bit latency that best aligns it; wake carries a late acquisition.
+     - fixed: measurement tests of a late-acquiring output (``pytest``)
+
 Changes to the architecture
 ---------------------------
 
 The first channel simulations changed the post-amplifier's servo and stage 2
-(see the design notes). The changed plan was reviewed in the same way, by hand,
-by a reviewer who had only the requirements, the plan and the changes.
+(see the design notes). The changed plan was reviewed in the same way, by a
+reviewer who had only the requirements, the plan and the changes.
 
 .. list-table::
    :header-rows: 1

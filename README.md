@@ -70,16 +70,25 @@ where the row asks for them.
 | Figure | Limit | Result | Status |
 |---|---|---|---|
 | errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
-| errors, every corner and mismatch sample | 0 | 0 in 27 of 30 runs; in three ss_cold samples the output does not reproduce the preamble, so every bit counts as wrong | open |
-| eye width at the driver output | at least 0.55 UI | 0.64 to 0.94 UI at tt and ff_hot; 0.46 UI in one ss_cold sample, 0 in the three failing ones | open |
-| driver swing, differential | at least 200 mVpp | 232 to 330 mVpp in 27 runs; 14 to 37 mVpp in the three failing ss_cold runs, sampled at zero delay because no latency is found | open |
-| wake-up to the first correct bit | at most 50 ns | 15 to 32 ns in 27 runs; the three failing ss_cold runs never recover | open |
-| input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.35 to 0.45 uA rms | met |
-| active power at tt | at most 17 mW | 11.0 mW | met |
-| power-down current, ff_hot | at most 10 uA | 1.87 uA | met |
-| servo phase margin | at least 45 degrees | 59 to 73 degrees | met |
+| errors, every corner and mismatch sample | 0 | 0 in all 36 runs | met |
+| eye width at the driver output | at least 0.55 UI | 0.80 to 0.93 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.435 to 0.77 UI at ss_cold | open at ss_cold |
+| driver swing, differential | at least 200 mVpp | 230 to 327 mVpp | met |
+| wake-up to the first correct bit | at most 50 ns | 9.4 to 13.9 ns at tt and ff_hot, 18 to 22 ns at ss_cold | met |
+| input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.44 uA rms | met |
+| active power at tt | at most 17 mW | 11.3 mW | met |
+| power-down current, ff_hot | at most 10 uA | 2.7 uA | met |
+| servo phase margin | at least 45 degrees | 56 to 79 degrees over corners and samples | met |
 | errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
-| headroom of tails, sink, bleed and helpers (project row) | at least 50 mV | 52 mV (ss_cold, 20 uA) | met |
+| headroom of tails, sink, bleed, helpers, cascode and input pairs (project row) | at least 50 mV | 60 mV (ff_hot, 20 uA) | met |
+| stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
+| LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.6 to 3.9 ns, slow 56 to 133 ns | met |
+| stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 52 mV (ss_cold) | met |
+| servo trim current (project row) | at least 50 uA | 81 to 215 uA over corners and samples | met |
+| trim gate at the end of power-down (project row) | within 50 mV of its operating value | -40 to +20 mV | met |
+| level loop phase margin (project row) | at least 45 degrees | 57 to 62 degrees | met |
+| bias settling after pd falls (project row) | at most 10 ns | 7.9 to 8.8 ns | met |
+| vpre 10 ns after pd falls, fast high (project row) | within 2 mV | 1.6 mV at tt and ff_hot, 3.9 mV at ss_cold | open |
+| errors with a 9 mV stage 1 offset, ss_cold (project row) | 0 | 3 to 18 | open |
 | errors at 2.5 Gb/s, tt (stretch) | 0 | 0 | met |
 
 The self-test logic, the model, the drawn core and the datasheet are not built
