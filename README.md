@@ -105,12 +105,14 @@ failed is on the list of open items in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
-| `make typ` | runs the burst at typical for 45 and 65 uA and prints the recovered segment beside the sent one |
+| `make typ` | runs the two nominal bursts at typical (45 and 65 uA, no mismatch samples) and prints the sent and received segments with their figures |
 | `make test` | the test command: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs each block's shortest testbench and the burst at the crossings of the ranges, outside CI (`crossings/duiker_crossings.toml`) |
 | `.ci/run` | installs what the tests use, runs `make test`, and prints the open items and each simulation's CPU time |
 
-`signoff sim signoff/duiker.toml BENCH --corner tt` runs one testbench at one
-corner while you work.
+On a fresh clone `make typ` and `make test` are the whole set-up: both install the
+Python packages of `requirements.txt` first. `signoff sim signoff/duiker.toml
+BENCH --corner tt` runs one testbench at one corner while you work.
 
 ## Files
 
