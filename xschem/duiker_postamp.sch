@@ -469,3 +469,180 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1410 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 m
 C {devices/lab_pin.sym} 5580 1410 0 0 {name=l116 lab=pd}
 C {devices/lab_pin.sym} 5620 1410 0 1 {name=l117 lab=vss}
 T {preset foot, off while awake} 5660 1420 0 0 0.2 0.2 {}
+T {stage 1 offset loop} 4800 -700 0 0 0.3 0.3 {}
+T {OTA on the filtered op1 - on1 charges CO while fast is high, CO holds the correction while fast is low} 4000 -660 0 0 0.2 0.2 {}
+N 4000 -600 6100 -600 {}
+N 4000 600 6100 600 {}
+C {devices/lab_pin.sym} 4000 -600 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 4000 600 0 0 {name=l201 lab=vss}
+N 4100 -40 4100 10 {}
+N 4100 70 4100 100 {}
+N 4100 100 4200 100 {}
+N 4100 100 4100 130 {}
+C {devices/lab_wire.sym} 4100 -40 0 0 {name=l202 lab=op1}
+C {sg13g2_pr/rhigh.sym} 4100 40 0 0 {name=RO1 w=0.5u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {sense filter, pole near 120 MHz with the MO1 gate} 3860 20 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4150 100 0 0 {name=l203 lab=sop}
+C {sg13g2_pr/cap_cpara.sym} 4100 160 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 4100 190 0 1 {name=l204 lab=vss}
+N 4700 -40 4700 10 {}
+N 4700 70 4700 100 {}
+N 4600 100 4700 100 {}
+N 4700 100 4700 130 {}
+C {devices/lab_wire.sym} 4700 -40 0 0 {name=l205 lab=on1}
+C {sg13g2_pr/rhigh.sym} 4700 40 0 0 {name=RO2 w=0.5u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {sense filter} 4730 30 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4650 100 0 0 {name=l206 lab=son}
+C {sg13g2_pr/cap_cpara.sym} 4700 160 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 4700 190 0 1 {name=l207 lab=vss}
+N 4240 -600 4240 -180 {}
+N 4560 -600 4560 -180 {}
+N 4280 -150 4400 -150 {}
+N 4400 -150 4520 -150 {}
+N 4400 -150 4400 50 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4260 -150 0 1 {name=MOP1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4240 -150 0 0 {name=l208 lab=vdd}
+T {OTA mirror, 8 um2 for matching, weak inversion} 3900 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 -150 0 0 {name=MOP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4560 -150 0 1 {name=l209 lab=vdd}
+T {OTA mirror} 4590 -240 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4400 -100 0 0 {name=l210 lab=oa}
+N 4240 -120 4240 -80 {}
+N 4240 -80 4240 -30 {}
+N 4240 30 4240 50 {}
+N 4240 50 4240 70 {}
+N 4240 50 4400 50 {}
+C {sg13g2_pr/rhigh.sym} 4240 0 0 0 {name=RO3 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {lifts osa 0.18 V above the mirror gate, for MC1 and MC2 headroom} 3860 -20 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4240 -60 0 0 {name=l211 lab=osa}
+N 4560 -120 4560 -80 {}
+N 4560 -80 4560 -30 {}
+N 4560 30 4560 50 {}
+N 4560 50 4560 70 {}
+C {sg13g2_pr/rhigh.sym} 4560 0 0 0 {name=RO4 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {matches RO3, so vof balances at osa} 4590 -20 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4560 60 0 0 {name=l212 lab=ob}
+N 4400 50 4480 50 {}
+N 4540 50 4560 50 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4510 30 1 0 {name=MOC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4510 10 1 0 {name=l213 lab=fast}
+C {devices/lab_pin.sym} 4510 50 3 0 {name=l214 lab=vdd}
+T {joins the pair drains while fast is low, so vof parks at osa} 4420 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 100 0 0 {name=MO1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4240 100 0 1 {name=l215 lab=vss}
+T {OTA pair, 4 um2 for 1.9 mV sigma, about 1 mV at the stage 1 input} 3860 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 100 0 1 {name=MO2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4560 100 0 0 {name=l216 lab=vss}
+T {OTA pair} 4590 130 0 0 0.2 0.2 {}
+N 4240 130 4240 160 {}
+N 4240 160 4400 160 {}
+N 4400 160 4560 160 {}
+N 4560 160 4560 130 {}
+N 4400 160 4400 190 {}
+N 4400 250 4400 600 {}
+C {devices/lab_wire.sym} 4320 160 0 0 {name=l217 lab=tos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 220 0 0 {name=MOT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4360 220 0 0 {name=l218 lab=vtn}
+C {devices/lab_pin.sym} 4400 220 0 1 {name=l219 lab=vss}
+T {OTA tail 20 uA = MRN x 2/15, on in both modes, so the mirror never steps} 4430 240 0 0 0.2 0.2 {}
+N 4160 -600 4160 -140 {}
+N 4160 -80 4240 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -110 0 0 {name=MOU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -110 0 0 {name=l220 lab=pdb}
+C {devices/lab_pin.sym} 4160 -110 0 1 {name=l221 lab=vdd}
+T {pd pull-up} 4020 -150 0 0 0.2 0.2 {}
+N 4640 -600 4640 -140 {}
+N 4560 -80 4640 -80 {}
+N 4640 -80 4900 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -110 0 1 {name=MOU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4680 -110 0 1 {name=l222 lab=pdb}
+C {devices/lab_pin.sym} 4640 -110 0 0 {name=l223 lab=vdd}
+T {pd pull-up} 4700 -150 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4780 -80 0 0 {name=l224 lab=vof}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -50 0 0 {name=MOS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -50 0 0 {name=l225 lab=fastb}
+C {devices/lab_pin.sym} 4900 -50 0 1 {name=l226 lab=vdd}
+T {closes the loop while fast is high} 4930 -60 0 0 0.2 0.2 {}
+N 4900 -20 4900 40 {}
+N 4900 40 4900 160 {}
+N 4900 160 4900 260 {}
+N 4900 40 5020 40 {}
+N 5020 40 5020 70 {}
+N 5020 130 5020 160 {}
+N 4900 160 5020 160 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MOSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 100 0 0 {name=l227 lab=fast}
+C {devices/lab_pin.sym} 5020 100 0 1 {name=l228 lab=vdd}
+T {dummy takes back the switch charge} 5050 90 0 0 0.2 0.2 {}
+N 4900 260 5000 260 {}
+N 5000 260 5300 260 {}
+C {devices/lab_wire.sym} 5150 260 0 0 {name=l229 lab=vos}
+C {sg13g2_pr/cap_cpara.sym} 5000 290 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 5000 320 0 1 {name=l230 lab=vss}
+N 5300 220 5300 260 {}
+N 5300 260 5300 310 {}
+N 5300 310 5300 440 {}
+N 5300 440 5460 440 {}
+N 5360 220 5360 310 {}
+N 5360 160 5360 220 {}
+C {sg13g2_pr/cap_cmim.sym} 5330 220 3 0 {name=CO model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {hold capacitor 55 fF, unity gain near 130 MHz in fast mode} 5230 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5330 290 1 0 {name=MOK l=120u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5330 270 1 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 5330 310 3 0 {name=l232 lab=vdd}
+T {leak to vor, tens of Mohm, holds the DC point at no correction} 5160 350 0 0 0.2 0.2 {}
+N 5360 160 5800 160 {}
+N 5800 160 5800 440 {}
+N 5800 440 5740 440 {}
+N 5800 160 5850 160 {}
+N 5850 -80 5850 160 {}
+N 5850 160 5850 200 {}
+C {devices/lab_wire.sym} 5600 160 0 0 {name=l233 lab=vor}
+C {sg13g2_pr/cap_cpara.sym} 5850 230 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 5850 260 0 1 {name=l234 lab=vss}
+N 5500 330 5500 410 {}
+C {devices/lab_wire.sym} 5500 330 0 0 {name=l235 lab=op1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5480 440 0 0 {name=MC1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5500 440 0 1 {name=l236 lab=vss}
+T {correction pair, short for little drain load on op1} 5380 380 0 0 0.2 0.2 {}
+N 5700 330 5700 410 {}
+C {devices/lab_wire.sym} 5700 330 0 0 {name=l237 lab=on1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 440 0 1 {name=MC2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5700 440 0 0 {name=l238 lab=vss}
+N 5500 470 5500 490 {}
+N 5500 490 5600 490 {}
+N 5600 490 5700 490 {}
+N 5700 490 5700 470 {}
+N 5600 490 5600 510 {}
+N 5600 570 5600 600 {}
+C {devices/lab_wire.sym} 5650 490 0 0 {name=l239 lab=tc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5580 540 0 0 {name=MCT l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5560 540 0 0 {name=l240 lab=vtn}
+C {devices/lab_pin.sym} 5600 540 0 1 {name=l241 lab=vss}
+T {correction tail 50 uA (ss_cold), covers 3 sigma of stage 1 and the LPF error} 5640 550 0 0 0.2 0.2 {}
+N 5780 -600 5780 -140 {}
+N 5780 -80 5850 -80 {}
+N 5850 -80 6000 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 -110 0 0 {name=MOU3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5740 -110 0 0 {name=l242 lab=pdb}
+C {devices/lab_pin.sym} 5780 -110 0 1 {name=l243 lab=vdd}
+T {pd pull-up} 5640 -150 0 0 0.2 0.2 {}
+N 6000 -600 6000 -180 {}
+N 6000 -120 6000 -80 {}
+N 6000 -80 6000 -30 {}
+N 6000 30 6000 50 {}
+N 6000 50 6000 70 {}
+N 6000 50 6080 50 {}
+N 6080 -150 6080 50 {}
+N 6040 -150 6080 -150 {}
+N 6000 130 6000 600 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6020 -150 0 1 {name=MOR l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6000 -150 0 0 {name=l244 lab=vdd}
+T {replica of the osa half, so vor tracks osa at every corner} 6100 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 6000 0 0 0 {name=RO5 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {as RO3} 6030 -10 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 6040 50 0 0 {name=l245 lab=orr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5980 100 0 0 {name=MON l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5960 100 0 0 {name=l246 lab=vtn}
+C {devices/lab_pin.sym} 6000 100 0 1 {name=l247 lab=vss}
+T {half the OTA tail} 6030 110 0 0 0.2 0.2 {}
