@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -440 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -480 0 0 {name=p9 lab=vss}
 T {Levels} -400 -760 0 0 0.4 0.4 {}
 T {vm 0.539 (ss_cold) < 0.600 (tt) < 0.658 V (ff_hot), the balance of the first stage with op2 = on2 = vm} -400 -720 0 0 0.3 0.3 {}
-T {op2, on2 0.25 V to 0.8 V, crossing near vm; the first stage follows op2 - on2 for a crossing up to about 150 mV off vm} -400 -690 0 0 0.3 0.3 {}
+T {op2, on2 0.25 V to 0.8 V; every edge decided with the crossing -172 to +115 mV off vm (tt), -151 to +66 mV (ff_hot), up to +172 mV (ss_cold)} -400 -690 0 0 0.3 0.3 {}
 T {an to dn rail to rail, delay from op2 - on2 to dp - dn 453 (ss_cold) > 283 (tt) > 213 ps (ff_hot)} -400 -660 0 0 0.3 0.3 {}
 T {supply 0.65 (ss_cold) < 0.93 (tt) < 1.61 mA (ff_hot) at 2 Gb/s; power-down: dp = dn = 0, vm = 0, inputs at vdd, under 1 uA} -400 -630 0 0 0.3 0.3 {}
 N -400 -290 -300 -290 {}
