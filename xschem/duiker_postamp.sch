@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 0 240 0 0 {name=l1 lab=fastb}
 C {devices/lab_pin.sym} 0 200 3 0 {name=l2 lab=vdd}
 T {fast switch on the vpre side, so half its charge goes into R_T} -70 130 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 80 200 0 0 {name=l3 lab=xf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 270 0 0 {name=MSD l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 270 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l4 lab=fast}
 C {devices/lab_pin.sym} 160 270 0 1 {name=l5 lab=vdd}
 T {dummy takes back the switch charge, within 0.3 mV on vlp} 220 265 0 0 0.2 0.2 {}
@@ -210,10 +210,10 @@ N 160 1100 140 1100 {}
 N 140 1100 140 1220 {}
 N 140 1220 160 1220 {}
 N 80 1160 140 1160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 1100 0 0 {name=MPDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1100 0 0 {name=MPDB l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 1100 0 1 {name=l46 lab=vdd}
 T {local pdb} 240 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1220 0 0 {name=MNDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1220 0 0 {name=MNDB l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 1220 0 1 {name=l47 lab=vss}
 T {local pdb} 240 1225 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 1160 0 1 {name=l48 lab=pdb}
@@ -228,7 +228,7 @@ N 440 1160 500 1160 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 1100 0 0 {name=MPFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 1100 0 1 {name=l49 lab=vdd}
 T {fastb for the LPF switch} 600 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1220 0 0 {name=MNFB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1220 0 0 {name=MNFB l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 1220 0 1 {name=l50 lab=vss}
 T {fastb for the LPF switch} 600 1225 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 640 1160 0 1 {name=l51 lab=fastb}
@@ -365,7 +365,7 @@ T {mirror load} 2840 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 1270 0 0 {name=CLT model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 1300 0 1 {name=l87 lab=vss}
 T {0.3 pF with the MT1T gate, phase margin 58 to 66 degrees} 2880 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1270 0 0 {name=MLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1270 0 0 {name=MLD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1270 0 0 {name=l88 lab=pd}
 C {devices/lab_pin.sym} 3000 1270 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 3000 1300 0 1 {name=l90 lab=vss}
@@ -386,7 +386,7 @@ C {sg13g2_pr/rhigh.sym} 3300 1100 0 0 {name=RDA w=0.5u l=89u model=rhigh body=vs
 T {vref = 0.28 vm + 0.38 te, and te = vm - Vgs of ME2} 3330 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3300 1500 0 0 {name=RDB w=0.5u l=73.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {t2 falls with Vt: 0.22 V at ss_cold for stage 2 swing, 0.35 V at ff_hot for the M11 window} 3330 1495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3380 1200 0 0 {name=MRT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 1200 0 0 {name=MRT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3360 1200 0 0 {name=l93 lab=pdb}
 C {devices/lab_pin.sym} 3400 1200 0 1 {name=l94 lab=vss}
 T {opens the te path in pd, where ME1 would pull te up and the mirror would lift vsv} 3420 1140 0 0 0.2 0.2 {}
@@ -454,18 +454,18 @@ N 5560 1160 5620 1160 {}
 N 5620 1130 5620 1290 {}
 N 5620 1350 5620 1380 {}
 N 5620 1440 5620 1900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5550 1240 1 0 {name=MPS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5550 1240 1 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5550 1220 0 0 {name=l111 lab=pdb}
 C {devices/lab_pin.sym} 5550 1260 1 0 {name=l112 lab=vdd}
 T {holds vsv on the preset in pd} 5380 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1100 0 0 {name=MPR l=1u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1100 0 0 {name=MPR l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 1100 0 1 {name=l113 lab=vdd}
 T {trim replica at about its current density, so vsv starts within 50 mV of its operating value} 5660 1090 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 5620 1200 0 0 {name=l114 lab=vpr}
 C {sg13g2_pr/rhigh.sym} 5620 1320 0 0 {name=RPR w=0.5u l=450u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {1.2 Mohm, about 1 uA in pd, 2 uA at ff_hot} 5650 1315 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 5620 1365 0 0 {name=l115 lab=vpf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1410 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1410 0 0 {name=MPF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 1410 0 0 {name=l116 lab=pd}
 C {devices/lab_pin.sym} 5620 1410 0 1 {name=l117 lab=vss}
 T {preset foot, off while awake} 5660 1420 0 0 0.2 0.2 {}

@@ -76,7 +76,7 @@ C {devices/lab_wire.sym} 620 145 0 0 {name=l16 lab=sn4}
 T {sink 300 uA = 10/6 x MN3, 6 uA/um for headroom at pdin} 660 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 620 190 0 0 {name=RS w=10u l=47u model=rsil body=vss spiceprefix=X b=0 m=1}
 T {33 ohm, RN3 x 6/10} 650 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MDI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MDI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l17 lab=pd}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l18 lab=vss}
 T {holds pdin in pd, 0.3 um for low capacitance} 160 70 0 0 0.2 0.2 {}

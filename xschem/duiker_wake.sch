@@ -131,7 +131,7 @@ N 1500 0 1560 0 {}
 N 1560 0 1660 0 {}
 N 1420 0 1420 200 {}
 C {devices/lab_wire.sym} 1340 0 0 0 {name=w6 lab=iwake}
-C {sg13g2_pr/cap_cmim.sym} 1500 60 0 0 {name=C1 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 60 0 0 {name=C1 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 90 0 0 {name=l16 lab=vss}
 T {67 fF: 2 uA ramps it to the trip in 23 ns (tt)} 1440 130 0 0 0.2 0.2 {}
 N 1500 0 1500 30 {}
