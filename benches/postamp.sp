@@ -58,8 +58,23 @@ let tail2_margin_mv = 1e3*(@n.xpost.xmt2.nsg13_lv_nmos[vds] - @n.xpost.xmt2.nsg1
 let helper_margin_mv = 500*(mh1 + mh2 - abs(mh1 - mh2))
 let trim_margin_mv = 1e3*(@n.xpost.xmpt.nsg13_lv_pmos[vds] - @n.xpost.xmpt.nsg13_lv_pmos[vdss])
 let amp_tail_margin_mv = 1e3*(@n.xpost.xmte.nsg13_lv_nmos[vds] - @n.xpost.xmte.nsg13_lv_nmos[vdss])
+
+* take the offset loop's pairs, tails and loads, held at no correction
+let offset_margin_mv = 1e6
+foreach device xmo1 xmo2 xmot xmc1 xmc2 xmct xmon
+  let margin = 1e3*(@n.xpost.{$device}.nsg13_lv_nmos[vds] - @n.xpost.{$device}.nsg13_lv_nmos[vdss])
+  if margin < offset_margin_mv
+    let offset_margin_mv = margin
+  end
+end
+foreach device xmop1 xmop2 xmor
+  let margin = 1e3*(abs(@n.xpost.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xpost.{$device}.nsg13_lv_pmos[vdss]))
+  if margin < offset_margin_mv
+    let offset_margin_mv = margin
+  end
+end
 let margin_mv = pair1_margin_mv
-foreach name pair2_margin_mv tail1_margin_mv tail2_margin_mv helper_margin_mv trim_margin_mv amp_tail_margin_mv
+foreach name pair2_margin_mv tail1_margin_mv tail2_margin_mv helper_margin_mv trim_margin_mv amp_tail_margin_mv offset_margin_mv
   if $name < margin_mv
     let margin_mv = $name
   end
@@ -172,6 +187,7 @@ echo "tail2_margin_mv = $&op1.tail2_margin_mv"
 echo "helper_margin_mv = $&op1.helper_margin_mv"
 echo "trim_margin_mv = $&op1.trim_margin_mv"
 echo "amp_tail_margin_mv = $&op1.amp_tail_margin_mv"
+echo "offset_margin_mv = $&op1.offset_margin_mv"
 echo "margin_mv = $&op1.margin_mv"
 echo "trim_ua = $&op1.trim_ua"
 echo "tail1_ua = $&op1.tail1_ua"

@@ -41,6 +41,11 @@ vtest vm vmr dc 0 ac 1
 * against vref in a second sweep.
 itest 0 xpost.vref dc 0 ac 0
 
+* The offset loop is found from a test current into op1. Holding the hold
+* capacitor CO at a farad opens the loop and leaves the operating point alone,
+* so the loop gain is the open response over the closed one, less 1.
+ioffset 0 xpost.op1 dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -50,6 +55,7 @@ echo "servo: operating point done"
 let trim_ua = 1e6*@n.xpost.xmpt.nsg13_lv_pmos[ids]
 let vsv_op = v(xpost.vsv)
 let vdd_op = v(vdd)
+let hold_farad = @c.xpost.xco.c1[capacitance]
 
 * sweep the reference input
 ac dec 40 1k 10g
@@ -81,8 +87,59 @@ let level_phase_margin_deg = 180 + level_phase_unity
 let level_unity_mhz = level_unity/1e6
 let level_dc_db = db(level_dc)
 
+* sweep the offset loop in fast mode, closed and then opened at CO
+alter itest acmag = 0
+alter ioffset acmag = 1
+alter vfast dc = $&op1.vdd_op
+ac dec 40 1k 10g
+echo "servo: offset loop ac done"
+let offset_closed = v(xpost.op1) - v(xpost.on1)
+alter @c.xpost.xco.c1[capacitance] = 1
+ac dec 40 1k 10g
+echo "servo: offset loop open ac done"
+let offset_loop = (v(xpost.op1) - v(xpost.on1))/ac3.offset_closed - 1
+let offset_mag = mag(offset_loop)
+let offset_phase = 180*cph(offset_loop)/pi
+meas ac offset_dc find offset_mag at=1k
+meas ac offset_unity when offset_mag=1
+meas ac offset_phase_unity find offset_phase at=offset_unity
+let offset_phase_margin_deg = 180 + offset_phase_unity
+let offset_unity_mhz = offset_unity/1e6
+let offset_dc_db = db(offset_dc)
+alter @c.xpost.xco.c1[capacitance] = $&op1.hold_farad
+alter ioffset acmag = 0
+
+* Skew the vpre device of stage 1 as the offset copy does (9 mV at ss_cold).
+* With fast low the loop holds no correction, so the first point of each
+* pair gives the bare offset at op1 and the second the one the loop leaves.
+alter @n.xpost.xm11.nsg13_lv_nmos[w] = 35.0528e-6
+alter vfast dc = 0
+op
+let skew = v(xpost.op1) - v(xpost.on1)
+set wide_held = $&skew
+alter vfast dc = $&op1.vdd_op
+op
+let skew = v(xpost.op1) - v(xpost.on1)
+set wide_closed = $&skew
+alter @n.xpost.xm11.nsg13_lv_nmos[w] = 29.2096e-6
+alter vfast dc = 0
+op
+let skew = v(xpost.op1) - v(xpost.on1)
+set narrow_held = $&skew
+alter vfast dc = $&op1.vdd_op
+op
+let skew = v(xpost.op1) - v(xpost.on1)
+set narrow_closed = $&skew
+echo "servo: skewed operating points done"
+alter @n.xpost.xm11.nsg13_lv_nmos[w] = 32e-6
+alter vfast dc = 0
+let left_wide = abs($wide_closed/$wide_held)
+let left_narrow = abs($narrow_closed/$narrow_held)
+let offset_residual_mv = 9*(left_wide + left_narrow + abs(left_wide - left_narrow))/2
+set offset_residual = $&offset_residual_mv
+
 * wake from power-down with fast mode as the one-shot gives it
-save v(vm) v(vpre) v(xpost.vcm) v(xpost.vsv) v(xpost.t2) v(xpost.vref) v(xpost.vlp)
+save v(vm) v(vpre) v(xpost.vcm) v(xpost.vsv) v(xpost.t2) v(xpost.vref) v(xpost.vlp) v(xpost.vos) v(xpost.vor)
 tran 10p 60n
 echo "servo: transient done"
 
@@ -109,6 +166,12 @@ meas tran lpf_before avg lpf_error from=25n to=27n
 meas tran lpf_after avg lpf_error from=28n to=30n
 let inject_mv = 1e3*(lpf_after - lpf_before)
 
+* take the step of the held correction as fast falls
+let hold = v(xpost.vos) - v(xpost.vor)
+meas tran hold_before avg hold from=25n to=27n
+meas tran hold_after avg hold from=28n to=30n
+let offset_hold_step_mv = 1e3*(hold_after - hold_before)
+
 echo "phase_margin_deg = $&ac1.phase_margin_deg"
 echo "unity_mhz = $&ac1.unity_mhz"
 echo "loop_dc_db = $&ac1.loop_dc_db"
@@ -122,5 +185,10 @@ echo "cross_final_mv = $&cross_final_mv"
 echo "level_settle_ns = $&level_settle_ns"
 echo "vsv_start_mv = $&vsv_start_mv"
 echo "inject_mv = $&inject_mv"
+echo "offset_phase_margin_deg = $&ac4.offset_phase_margin_deg"
+echo "offset_unity_mhz = $&ac4.offset_unity_mhz"
+echo "offset_dc_db = $&ac4.offset_dc_db"
+echo "offset_residual_mv = $offset_residual"
+echo "offset_hold_step_mv = $&offset_hold_step_mv"
 .endc
 .end
