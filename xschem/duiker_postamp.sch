@@ -586,11 +586,11 @@ N 5300 440 5460 440 {}
 N 5360 220 5360 310 {}
 N 5360 160 5360 220 {}
 C {sg13g2_pr/cap_cmim.sym} 5330 220 3 0 {name=CO model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-T {hold capacitor 55 fF, unity gain near 130 MHz in fast mode} 5230 170 0 0 0.2 0.2 {}
+T {hold capacitor 55 fF, loop unity gain near 60 MHz in fast mode} 5230 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5330 290 1 0 {name=MOK l=120u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5330 270 1 0 {name=l231 lab=vss}
 C {devices/lab_pin.sym} 5330 310 3 0 {name=l232 lab=vdd}
-T {leak to vor, tens of Mohm, holds the DC point at no correction} 5160 350 0 0 0.2 0.2 {}
+T {120 um leak to vor sets the DC point at no correction; shorter ones let the held value sag in the segment} 5160 350 0 0 0.2 0.2 {}
 N 5360 160 5800 160 {}
 N 5800 160 5800 440 {}
 N 5800 440 5740 440 {}
@@ -619,7 +619,7 @@ C {devices/lab_wire.sym} 5650 490 0 0 {name=l239 lab=tc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5580 540 0 0 {name=MCT l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5560 540 0 0 {name=l240 lab=vtn}
 C {devices/lab_pin.sym} 5600 540 0 1 {name=l241 lab=vss}
-T {correction tail 50 uA (ss_cold), covers 3 sigma of stage 1 and the LPF error} 5640 550 0 0 0.2 0.2 {}
+T {correction tail 50 (ss_cold) to 82 uA (ff_hot), covers 3 sigma of stage 1 with the LPF error} 5640 550 0 0 0.2 0.2 {}
 N 5780 -600 5780 -140 {}
 N 5780 -80 5850 -80 {}
 N 5850 -80 6000 -80 {}
