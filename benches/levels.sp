@@ -38,14 +38,14 @@ op
 
 * margin above saturation of every tail, sink, bleed, helper and input-pair device
 let margin_mv = 1e6
-foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xm11 xrx.xcore.xpost.xm12 xrx.xcore.xpost.xm21 xrx.xcore.xpost.xm22 xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
+foreach device xrx.xcore.xpre.xms xrx.xcore.xpre.xm1 xrx.xcore.xpre.xm1c xrx.xcore.xpost.xm11 xrx.xcore.xpost.xm12 xrx.xcore.xpost.xm21 xrx.xcore.xpost.xm22 xrx.xcore.xpost.xmo1 xrx.xcore.xpost.xmo2 xrx.xcore.xpost.xmot xrx.xcore.xpost.xmc1 xrx.xcore.xpost.xmc2 xrx.xcore.xpost.xmct xrx.xcore.xpost.xmon xrx.xcore.xpost.xmt1 xrx.xcore.xpost.xmt2 xrx.xcore.xpost.xmte xdriver.xm1
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin of $device: $&margin mV"
   if margin < margin_mv
     let margin_mv = margin
   end
 end
-foreach device xrx.xcore.xpre.xmb xrx.xcore.xpost.xmh1 xrx.xcore.xpost.xmh2
+foreach device xrx.xcore.xpre.xmb xrx.xcore.xpost.xmh1 xrx.xcore.xpost.xmh2 xrx.xcore.xpost.xmop1 xrx.xcore.xpost.xmop2 xrx.xcore.xpost.xmor
   let margin = 1e3 * (abs(@n.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$device}.nsg13_lv_pmos[vdss]))
   echo "margin of $device: $&margin mV"
   if margin < margin_mv

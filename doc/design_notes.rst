@@ -217,3 +217,102 @@ input with the stage 1 gain of 2.79 at ss_cold. The burst at ss_cold then gave
 3 to 18 errors. At op2-on2 the rising and falling crossings moved 0.22 UI apart
 and the eye there stayed about 0.7 UI wide, but the decision chains dropped every
 second edge of the narrowed pulses.
+
+With the differential decision stage alone the +9 mV case still gave 18 errors.
+Lone ones at op2-on2 reached only +282 to +314 mV against -500 mV for lone
+zeros, 0.73 to 0.79 UI wide, and the first decision stage at ss_cold did not
+answer them. The stage 1 offset loop (see below) brings both signs to no errors.
+
+Decision on the difference
+--------------------------
+
+A weak cross-coupled pair on the first decision outputs (an, ap) was tried first.
+At ss_cold it latched with 45 mV of hysteresis and one path still stuck with the
+crossing 100 mV off vm, and larger pairs stuck in one state. A self-biased
+complementary differential pair starved at 1.08 V (0.03 mA, no decisions at
+ss_cold). Each first inverter now also takes the opposite stage 2 output through
+half-size legs and 1:2 mirrors. With the legs drawn as single fingers of 1.5 and
+2.5 um against 3 and 5 um inverter devices, the narrow-width effect put the
+balance of the first stage 111 mV off vm, so the first inverter, its series
+devices, the mirrors and the vm replica now use fingers as wide as the legs. The
+balance is then within 1 to 8 mV of vm at the first stage output. A failed
+operating point vector is lost once a transient runs, so the decision testbench
+prints its operating point figures straight after ``op``.
+
+Stage 1 offset loop
+-------------------
+
+The offset loop senses the filtered op1 - on1 with an OTA and stores its output on
+a 55 fF hold capacitor while fast is high. These versions failed on the way, in
+the ss_cold offset burst or the postamp testbench:
+
+1. A separate reference for the correction pair left 4.4 mV at op1 in slow mode
+   and 13.5 mV in fast mode with no offset applied, from the OTA's unequal drain
+   voltages.
+2. Making slow mode by cutting the OTA tail from 20 to 0.2 uA moved the mirror gate
+   by about 125 mV, and its charge stepped the hold node by about +45 mV when fast
+   fell (crossing gaps of 0.20 and 0.11 UI). The OTA current now stays constant and
+   its output is switched instead.
+3. Holding the correction against the OTA's diode node, which moved 75 mV with the
+   data, spread the crossings by 0.16 to 0.20 UI. The hold capacitor now returns
+   to vor, the output of a replica of the OTA's half circuit.
+4. A scaled copy of the output as the slow path gave 30 mV at op1 with no offset,
+   from NMOS against PMOS ratio mismatch, and was dropped.
+5. A leak of 0.15 by 10 um or 40 um let the hold sag during the segment (crossing
+   gaps 0.10 and 0.095 UI at +9 mV). At 120 um the gap is 0.053 UI.
+6. A correction tail of 33 uA ran out of range for 9 mV plus the LPF error, so it
+   is now 50 uA at ss_cold.
+
+The loop costs about 0.9 dB of stage 1 gain at every corner, because the level
+loop takes the correction tail's standing current off the stage 1 tail. At ff_hot
+the gate leakage of MC1 against the leak holds the hold node 12 mV below vor in a
+long slow-mode DC run, 4.2 mV at op1. In a burst the loop sets the value while fast
+is high.
+
+Mismatch samples drawn anew by the wired schematics
+---------------------------------------------------
+
+The wired schematics netlist the same devices in another order, and ngspice draws
+each mismatch sample's values in netlist order, so the five samples of a corner
+became five new ones. With the grid order the ss_cold burst had passed in every
+sample. With the wired order it gave 16 errors in 45 uA sample 2, whose stage 1
+offset is -6.0 mV (``signoff sim signoff/duiker.toml postamp --corner ss_cold
+--samples 5``, which prints offset_mv), and an eye of 0 to 0.67 UI. The redraw was
+held back until the offset loop was in. With the offset loop and the new decision
+stage, sample 2 still gave 3 errors and a wake of 74 ns: the loop had not settled
+and vpre - vlp was still +4 mV when fast fell at 37 ns, and op2 - on2 carried a
+mean of -57 to -66 mV for the rest of the preamble.
+
+Wake window lengthened
+----------------------
+
+The wake one-shot's timing capacitor was raised from 6.7 by 6.7 um to 7.5 by 7.5
+um, which lengthens the window from 34.5, 29.7 and 26.9 ns to 39.8, 34.0 and
+30.7 ns at ss_cold, tt and ff_hot (``wake`` testbench), still 10 ns short of the
+end of the 50 ns preamble at ss_cold. The LPF and the offset loop then settle
+before they are held, and the ss_cold burst gave no errors, an eye of 0.60 to
+0.82 UI and a wake of 23.6 to 27.6 ns in all ten mismatch runs.
+
+Switches widened for drawing
+----------------------------
+
+The kit's MOS generator cannot draw a finger under 1 um, so the core's switches of
+0.3 to 0.8 um were widened to 1 um. The post-amplifier's pdb and fastb inverters
+keep their W/L at 1 by 0.26 um, because at 1 by 0.13 um the faster pdb edge moved
+the wake transient (vpre_wake_ns 8.4 to 13.0 ns). On the schematic with the old
+decision stage this cost the ss_cold nominal eye 0.14 UI (0.660 to 0.521 UI). The
+charge dummy MSD at 0.8 um recovered 0.07 UI of it. With the offset loop, the new
+decision stage and the longer wake window the ss_cold eye is 0.60 UI or more in
+every sample.
+
+First drawn core
+----------------
+
+The first layout of the core placed resistors, NMOS and PMOS devices in separate
+rows, so each signal net crossed several routing channels. Capacitance-only
+extraction gave 30 fF on op2 and on2 (estimated 3 fF in the schematic), 25 fF on
+op1 and on1 (5 fF), 21 fF on vpre (7 fF), 33 fF on pdin and 37 fF on vx. The core's
+bandwidth from pdin to op2-on2 fell from 0.68 to 0.49 GHz at tt (``core``
+testbench), and the channel burst with the extracted core gave 7 and 8 errors at
+ss_cold and an eye of 0.67 UI at tt. The servo's phase margin read 48.7 degrees at
+tt, against 63 on the schematic, with 51 fF of wiring on the servo mirror node ea1.

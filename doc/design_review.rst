@@ -187,8 +187,15 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
        distortion at ss_cold, and drop every second edge with a 9 mV stage 1
        offset.
      - serious
-     - DECISION_FIX
-     - DECISION_ROW
+     - Each first inverter also takes the opposite stage 2 output through two
+       half-size legs and 1:2 mirrors into its own output, so a common-mode move
+       of op2 and on2 against vm cancels at the first stage and both paths follow
+       op2 - on2. With a mean differential offset of 50 to 95 mV from a light step
+       the driver output still swings 126, 157 and 183 mV peak at ss_cold, tt and
+       ff_hot, against 28 mV with the old stage at ss_cold. At ss_cold the low
+       crossing ramp of the decision testbench still misses 14 edges.
+     - fixed: ``decision_offset_step`` row (``decision``); ``errors`` and
+       ``eye_width`` over every ss_cold sample
    * - D4
      - The servo's trim gate started at vdd in power-down and settled at about
        45 ns at ss_cold.
@@ -202,8 +209,16 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - Stage 1 had a gain of about 2, and a stage 1 offset near 3 mV sigma took a
        large share of the swing at ss_cold (eye 0.456 UI in 65 uA sample 1).
      - serious
-     - OFFSET_FIX
-     - OFFSET_ROW
+     - The stage 1 gain stays near 2.6 (8.0 to 8.3 dB). An offset loop cancels
+       the offset instead: an OTA senses the filtered op1 - on1 while fast is
+       high and charges a 55 fF hold capacitor, and a correction pair steers up to
+       50 to 82 uA between op1 and on1. When fast falls the correction is held.
+       The second input of stage 1 stays vlp. Of a 9 mV skew the loop leaves 1.6
+       to 2.0 mV, and with 9 mV of either sign the offset burst at ss_cold gives
+       no errors, with the rising and falling crossings of op2 - on2 at most
+       0.053 UI apart (0.22 UI without the loop).
+     - fixed: ``offset_3sigma`` row; ``offset_residual`` and
+       ``offset_loop_stability`` rows (``servo``)
    * - D6
      - Stage 2 had no DC window over the corners: its pair sat in triode at
        ff_hot and its tail had 59 mV at ss_cold.
@@ -250,7 +265,13 @@ Changes to the architecture
 
 The first channel simulations changed the post-amplifier's servo and stage 2
 (see the design notes). The changed plan was reviewed in the same way, by a
-reviewer who had only the requirements, the plan and the changes.
+reviewer who had only the requirements, the plan and the changes (C1 and C2).
+The repairs of D1 to D5 changed the LPF, added the stage 1 level loop, the trim
+preset and the preamplifier wake-up scheme, and made the decision stage
+differential. A second reviewer, again with only the specification, the plan
+and a description of these changes with the netlists before and after, made
+estimates without simulation (C3 to C9). Where a later run measured the case,
+the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +300,66 @@ reviewer who had only the requirements, the plan and the changes.
      - None needed on the schematic: the servo testbench gives 59 to 73 degrees.
        It must be checked again with the extracted wiring on vcm.
      - ``servo_stability`` at every corner
+   * - C3
+     - In slow mode vlp is held by 150 fF and wiring alone, while XM12 couples it
+       to t1 through Cgs and to on1 through Cgd. The reviewer's charge balance
+       gives vlp/vpre of 0.15 to 0.24 above a few MHz, so about a fifth of the
+       input is lost at stage 1 at every corner and a stage 1 offset is judged
+       against less swing. The fast-against-slow swing ratio cannot show it.
+     - serious
+     - Open. About 0.5 pF on vlp with a lower fast-path and slow-path resistance
+       keeps both time constants and brings the ratio near 0.08.
+     - post-amplifier AC of vlp/vpre with fast low (not built yet); listed
+   * - C4
+     - When fast falls, vlp keeps the instantaneous ripple of the fast filter, the
+       switch charge and the residual of the wake-up transient. The reviewer
+       estimates 4 to 9 mV at ss_cold before any mismatch. The ss_cold mismatch
+       sample 2 burst (stage 1 offset -6 mV) showed vpre - vlp at +4 mV for the
+       rest of the preamble after the window, and op2 - on2 with a mean of
+       -57 to -66 mV.
+     - serious
+     - Open. A gradual release of the switch, a dummy driven from a delayed copy
+       of fastb, and a fast time constant of at most 3 ns at ss_cold.
+     - bursts with the pd edge stepped over a preamble period (not built yet);
+       listed
+   * - C5
+     - vref takes its Vgs term from te, which settles only with the crossing servo,
+       so the level loop can still move when the window ends. In the ss_cold
+       sample 2 burst t2 fell from 241 to 228 mV between 36 and 60 ns, after fast
+       had fallen at 37 ns.
+     - serious
+     - Open. Take the Vgs term from a diode copy of the servo pair hanging from
+       vm, and preset vt1g in power-down.
+     - ss_cold burst with t2 and vt1g recorded; listed
+   * - C6
+     - The servo tail XMTE sets the Vgs term of t2's target and has an estimated
+       20 to 40 mV above saturation at ss_cold.
+     - minor
+     - Open. A wider XMTE on its own leg, or the replica of C5.
+     - ``levels`` row with XMTE, which it lists; the row holds at 50 mV or more
+       on the schematic
+   * - C7
+     - XCSNK and XCGK return to pdb, which is vdd while awake, so the input sink
+       follows the supply above about 200 MHz (an estimated 0.8 to 0.95 uA of
+       input current per mV of vdd).
+     - serious
+     - Open. Return both capacitors to vss and lift vsn and vcg at wake-up with
+       extra current legs for a few ns instead.
+     - AC from the supply to the post-amplifier output (not built yet); listed
+   * - C8
+     - XM11 and XM12 at 32 um by 0.13 um put an estimated 60 to 75 fF on vpre
+       against the 45 fF budget, which costs preamplifier bandwidth (1.07 to
+       1.11 GHz in the preamp testbench).
+     - serious
+     - Open. Budget the vpre load again, for example 24 um by 0.18 um with its
+       tail headroom checked.
+     - ``preamp`` testbench f3dB at every corner; listed with the core layout
+   * - C9
+     - The crossing servo's phase margin after the change and the ss_cold
+       mismatch runs were not given in the change.
+     - minor
+     - Measured: 56 to 79 degrees over corners and samples on the schematic
+       (``servo_stability``, ``servo`` with five samples), and ss_cold over
+       mismatch in the ``errors`` and ``eye_width`` rows. With the first drawn
+       core it read 48.7 degrees at tt.
+     - ``servo_stability`` at every corner; ss_cold mismatch bursts

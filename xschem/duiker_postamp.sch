@@ -458,9 +458,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5550 1240 1 0 {name=MPS l=0.13u w=1u ng=1 m=1 mod
 C {devices/lab_pin.sym} 5550 1220 0 0 {name=l111 lab=pdb}
 C {devices/lab_pin.sym} 5550 1260 1 0 {name=l112 lab=vdd}
 T {holds vsv on the preset in pd} 5380 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1100 0 0 {name=MPR l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1100 0 0 {name=MPR l=4.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 1100 0 1 {name=l113 lab=vdd}
-T {trim replica at about its current density, so vsv starts within 50 mV of its operating value} 5660 1090 0 0 0.2 0.2 {}
+T {trim replica at about its current density, so vsv starts within 42 mV of its operating value; 1/4.5 um for a drawable finger} 5660 1090 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 5620 1200 0 0 {name=l114 lab=vpr}
 C {sg13g2_pr/rhigh.sym} 5620 1320 0 0 {name=RPR w=0.5u l=450u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {1.2 Mohm, about 1 uA in pd, 2 uA at ff_hot} 5650 1315 0 0 0.2 0.2 {}
