@@ -316,3 +316,24 @@ bandwidth from pdin to op2-on2 fell from 0.68 to 0.49 GHz at tt (``core``
 testbench), and the channel burst with the extracted core gave 7 and 8 errors at
 ss_cold and an eye of 0.67 UI at tt. The servo's phase margin read 48.7 degrees at
 tt, against 63 on the schematic, with 51 fF of wiring on the servo mirror node ea1.
+
+Trim preset after the offset loop
+---------------------------------
+
+With the offset loop in, the servo testbench put the trim gate's power-down
+value 54.7 mV above its operating value at ff_hot (limit 50 mV) and 34 mV below
+it at ss_cold. The replica diode MPR was shortened from 5 to 4.5 um, which gives
+-41.4, +12.3 and +41.7 mV at ff_hot, tt and ss_cold.
+
+Decision stage under a held offset at ss_cold
+---------------------------------------------
+
+The decision testbench steps the light while fast is low, which leaves a mean
+differential offset at op2/on2 that the LPF holds. With the offset loop in the
+post-amplifier the step gives 94 mV at ss_cold, where one decision path now sticks
+(driver peak 17.7 mV), and the low crossing ramp misses 48 edges there. The edge
+measures of the ramps then find nothing, so the testbench lists them as measures
+that may fail. At tt and ff_hot the step gives 76 and 55 mV and the driver still
+swings 157 and 183 mV. The limit is the first stage's pull-down at ss_cold, since
+on2 only reaches about 0.70 V there. The bursts at ss_cold are not affected,
+because the offset loop and the LPF leave much less than this at op2/on2.

@@ -165,8 +165,8 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - serious
      - The fast path is a PMOS switch in series with 7.8 kohm of rppd and 3.9 kohm
        of rsil, so it no longer loads vpre at 1 GHz. Stage 1 swing with fast high
-       is 0.92 to 0.95 of the swing with fast low, and wake is 9.9 ns at tt and
-       18 to 22 ns at ss_cold.
+       is 0.92 to 0.95 of the swing with fast low, and wake is 9.9 to 13.4 ns at
+       tt and 23.6 to 27.6 ns at ss_cold.
      - fixed: ``fast_swing`` row (``postamp``) and ``wake`` at every corner
    * - D2
      - vpre still moved about 20 ns after pd fell, and op2-on2 carried a mean of
@@ -174,12 +174,12 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - serious
      - The cascode gate reference has a 200 uA replica, M1S holds the sink
        mirror's drain, and the bias capacitors return to the local pdb so that pd
-       falling lifts them toward their operating values. vpre is within 1.6 mV of
-       its final value 10 ns after pd falls at tt and ff_hot, but 3.9 mV at
-       ss_cold, where the M1 gate settles at 12 to 15 ns and the LPF capacitor
+       falling lifts them toward their operating values. vpre is within 0.7 and
+       0.8 mV of its final value 10 ns after pd falls at tt and ff_hot, but 4.0 mV
+       at ss_cold, where the M1 gate settles at 12 to 15 ns and the LPF capacitor
        still pulls vpre through the fast path.
      - open at ss_cold: ``vpre_settle`` row (``preamp``), listed in the pending
-       list; wake at ss_cold is met with 13 ns to spare
+       list after three attempts; wake at ss_cold is met with 22 ns to spare
    * - D3
      - The two decision chains decided each output on its own, so a differential
        offset left one chain stuck (ss_cold 45 uA sample 5). With the present
@@ -190,20 +190,22 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - Each first inverter also takes the opposite stage 2 output through two
        half-size legs and 1:2 mirrors into its own output, so a common-mode move
        of op2 and on2 against vm cancels at the first stage and both paths follow
-       op2 - on2. With a mean differential offset of 50 to 95 mV from a light step
-       the driver output still swings 126, 157 and 183 mV peak at ss_cold, tt and
-       ff_hot, against 28 mV with the old stage at ss_cold. At ss_cold the low
-       crossing ramp of the decision testbench still misses 14 edges.
-     - fixed: ``decision_offset_step`` row (``decision``); ``errors`` and
-       ``eye_width`` over every ss_cold sample
+       op2 - on2. The ss_cold burst gives no errors and an eye of 0.60 to 0.82 UI
+       in every mismatch sample. In the decision testbench a light step that
+       leaves a mean differential offset at op2/on2 is still decided at tt and
+       ff_hot (76 and 55 mV, driver peaks of 157 and 183 mV), but at ss_cold,
+       with 94 mV, one path sticks (17.7 mV peak), and the low crossing ramp
+       misses edges there.
+     - fixed for the burst: ``errors`` and ``eye_width`` over every ss_cold
+       sample. The ss_cold step case of the decision testbench is open and has
+       no row yet
    * - D4
      - The servo's trim gate started at vdd in power-down and settled at about
        45 ns at ss_cold.
      - serious
      - A diode-connected replica holds the trim gate at its operating value in
-       power-down. At the end of power-down it lies within -40 to +20 mV of its
-       operating value at the three corners (-68 to +44 mV over the mismatch
-       samples).
+       power-down. At the end of power-down it lies within -41 to +42 mV of its
+       operating value at the three corners.
      - fixed: ``trim_start`` row (``servo``); ``wake`` at every corner
    * - D5
      - Stage 1 had a gain of about 2, and a stage 1 offset near 3 mV sigma took a
@@ -235,7 +237,7 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
        sample in seven needed a negative trim.
      - serious
      - The stage 2 tail is cut so that the trim carries 116 to 172 uA at the three
-       corners and 81 to 215 uA over the mismatch samples.
+       corners and 99 to 214 uA over the mismatch samples.
      - fixed: ``trim_current`` row (``servo``, five samples)
    * - D8
      - The end of the fast window froze a ripple of up to 19% of the preamble on
@@ -315,11 +317,14 @@ the entry says so.
        switch charge and the residual of the wake-up transient. The reviewer
        estimates 4 to 9 mV at ss_cold before any mismatch. The ss_cold mismatch
        sample 2 burst (stage 1 offset -6 mV) showed vpre - vlp at +4 mV for the
-       rest of the preamble after the window, and op2 - on2 with a mean of
+       rest of the preamble after a 32 ns window, and op2 - on2 with a mean of
        -57 to -66 mV.
      - serious
-     - Open. A gradual release of the switch, a dummy driven from a delayed copy
-       of fastb, and a fast time constant of at most 3 ns at ss_cold.
+     - Partly fixed. The wake window is a quarter longer (31 to 40 ns), so the
+       LPF and the offset loop settle before they are held, and every ss_cold
+       sample then passes. The ripple and switch charge stay. A gradual release
+       of the switch and a dummy driven from a delayed copy of fastb are still
+       to do.
      - bursts with the pd edge stepped over a preamble period (not built yet);
        listed
    * - C5
@@ -358,8 +363,9 @@ the entry says so.
      - The crossing servo's phase margin after the change and the ss_cold
        mismatch runs were not given in the change.
      - minor
-     - Measured: 56 to 79 degrees over corners and samples on the schematic
+     - Measured: 62 to 75 degrees over corners and samples on the schematic
        (``servo_stability``, ``servo`` with five samples), and ss_cold over
        mismatch in the ``errors`` and ``eye_width`` rows. With the first drawn
-       core it read 48.7 degrees at tt.
+       core it read 48.7 degrees at tt, so the extracted core must be checked
+       again.
      - ``servo_stability`` at every corner; ss_cold mismatch bursts

@@ -10,11 +10,15 @@ A common-gate preamplifier turns the photocurrent into a voltage (vpre). A
 single-input differential-output (SIDO) post-amplifier compares vpre with a
 low-pass copy of itself (vlp), which removes the average photocurrent and the
 preamplifier offset without trim. The LPF runs with a fast time constant for
-about 30 ns after power-up, while the 1010 preamble arrives, and with a slow one
-(at least 50 ns) during the payload. Stage 2 of the post-amplifier limits. A
-servo senses the common mode of its outputs and trims its tail so that they cross
-at vm, the threshold of a replica of the first decision inverter.
-Two tapered inverter pairs make rail-to-rail data, and a 5.5 mA current-mode
+31 to 40 ns after power-up, while the 1010 preamble arrives, and with a slow one
+(at least 50 ns) during the payload. In the same window an offset loop measures
+the stage 1 offset and then holds its correction through the payload. Stage 2 of
+the post-amplifier limits. A servo senses the common mode of its outputs and
+trims its tail so that they cross at vm, the threshold of a replica of the first
+decision inverter, and a level loop sets the stage 1 tail so that stage 2 keeps
+its headroom at every corner. Two tapered inverter pairs, whose first inverters
+each also take the opposite output so that both follow the difference, make
+rail-to-rail data, and a 5.5 mA current-mode
 driver with 50 ohm back-termination drives the line. An rsil-degenerated
 current mirror, fed from a 100 uA reference that the parent chip gates off in
 power-down, biases every block. The approach follows the SIDO amplifier and
@@ -61,7 +65,7 @@ first payload bits are lost.
 ## Results
 
 Every figure below comes from the schematic (leaf cells as xschem netlists with
-estimated wire loads, no layout extracted yet), simulated by `signoff run
+estimated wire loads; the channel does not simulate the drawn core yet), simulated by `signoff run
 signoff/duiker.toml` through `make test`. The corners are tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives),
 for 45 and 65 uA average light, with 5 fixed-seed mismatch samples at each corner
@@ -71,24 +75,26 @@ where the row asks for them.
 |---|---|---|---|
 | errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
 | errors, every corner and mismatch sample | 0 | 0 in all 36 runs | met |
-| eye width at the driver output | at least 0.55 UI | 0.80 to 0.93 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.435 to 0.77 UI at ss_cold | open at ss_cold |
-| driver swing, differential | at least 200 mVpp | 230 to 327 mVpp | met |
-| wake-up to the first correct bit | at most 50 ns | 9.4 to 13.9 ns at tt and ff_hot, 18 to 22 ns at ss_cold | met |
-| input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.44 uA rms | met |
-| active power at tt | at most 17 mW | 11.3 mW | met |
-| power-down current, ff_hot | at most 10 uA | 2.7 uA | met |
-| servo phase margin | at least 45 degrees | 56 to 79 degrees over corners and samples | met |
+| eye width at the driver output | at least 0.55 UI | 0.82 to 0.92 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.60 to 0.82 UI at ss_cold | met |
+| driver swing, differential | at least 200 mVpp | 228 to 326 mVpp | met |
+| wake-up to the first correct bit | at most 50 ns | 6.8 to 13.4 ns at tt and ff_hot, 23.6 to 27.6 ns at ss_cold | met |
+| input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.43 uA rms | met |
+| active power at tt | at most 17 mW | 11.6 mW | met |
+| power-down current, ff_hot | at most 10 uA | 3.1 uA | met |
+| servo phase margin | at least 45 degrees | 62 to 75 degrees over corners and samples | met |
 | errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
-| headroom of tails, sink, bleed, helpers, cascode and input pairs (project row) | at least 50 mV | 60 mV (ff_hot, 20 uA) | met |
+| headroom of tails, sink, bleed, helpers, cascode, input pairs and offset loop (project row) | at least 50 mV | 59 mV (ff_hot, 20 uA) | met |
 | stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
-| LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.6 to 3.9 ns, slow 56 to 133 ns | met |
-| stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 52 mV (ss_cold) | met |
-| servo trim current (project row) | at least 50 uA | 81 to 215 uA over corners and samples | met |
-| trim gate at the end of power-down (project row) | within 50 mV of its operating value | -40 to +20 mV | met |
-| level loop phase margin (project row) | at least 45 degrees | 57 to 62 degrees | met |
+| LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.6 to 3.8 ns, slow 56 to 132 ns | met |
+| stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 61 mV (ss_cold) | met |
+| servo trim current (project row) | at least 50 uA | 99 to 214 uA over corners and samples | met |
+| trim gate at the end of power-down (project row) | within 50 mV of its operating value | -41 to +42 mV | met |
+| level loop phase margin (project row) | at least 45 degrees | 53 to 62 degrees over corners and samples | met |
+| offset loop phase margin (project row) | at least 45 degrees | 61 to 82 degrees | met |
+| offset left of a 9 mV stage 1 skew (project row) | at most 2.5 mV | 1.6 to 2.0 mV | met |
+| errors and eye with a 9 mV stage 1 offset, ss_cold (project rows) | 0, at least 0.55 UI | 0, 0.59 to 0.86 UI | met |
 | bias settling after pd falls (project row) | at most 10 ns | 7.9 to 8.8 ns | met |
-| vpre 10 ns after pd falls, fast high (project row) | within 2 mV | 1.6 mV at tt and ff_hot, 3.9 mV at ss_cold | open |
-| errors with a 9 mV stage 1 offset, ss_cold (project row) | 0 | 3 to 18 | open |
+| vpre 10 ns after pd falls, fast high (project row) | within 2 mV | 0.7 mV at tt, 0.8 mV at ff_hot, 4.0 mV at ss_cold | open |
 | errors at 2.5 Gb/s, tt (stretch) | 0 | 0 | met |
 
 The self-test logic, the model, the drawn core and the datasheet are not built
