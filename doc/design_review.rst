@@ -165,8 +165,8 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - serious
      - The fast path is a PMOS switch in series with 7.8 kohm of rppd and 3.9 kohm
        of rsil, so it no longer loads vpre at 1 GHz. Stage 1 swing with fast high
-       is 0.92 to 0.95 of the swing with fast low, and wake is 9.9 ns at tt and
-       18 to 22 ns at ss_cold.
+       is 0.92 to 0.95 of the swing with fast low, and wake is 9.9 to 13.4 ns at
+       tt and 23.6 to 27.6 ns at ss_cold.
      - fixed: ``fast_swing`` row (``postamp``) and ``wake`` at every corner
    * - D2
      - vpre still moved about 20 ns after pd fell, and op2-on2 carried a mean of
@@ -174,12 +174,12 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
      - serious
      - The cascode gate reference has a 200 uA replica, M1S holds the sink
        mirror's drain, and the bias capacitors return to the local pdb so that pd
-       falling lifts them toward their operating values. vpre is within 1.6 mV of
-       its final value 10 ns after pd falls at tt and ff_hot, but 3.9 mV at
-       ss_cold, where the M1 gate settles at 12 to 15 ns and the LPF capacitor
+       falling lifts them toward their operating values. vpre is within 0.7 and
+       0.8 mV of its final value 10 ns after pd falls at tt and ff_hot, but 4.0 mV
+       at ss_cold, where the M1 gate settles at 12 to 15 ns and the LPF capacitor
        still pulls vpre through the fast path.
      - open at ss_cold: ``vpre_settle`` row (``preamp``), listed in the pending
-       list; wake at ss_cold is met with 13 ns to spare
+       list after three attempts; wake at ss_cold is met with 22 ns to spare
    * - D3
      - The two decision chains decided each output on its own, so a differential
        offset left one chain stuck (ss_cold 45 uA sample 5). With the present
@@ -187,23 +187,40 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
        distortion at ss_cold, and drop every second edge with a 9 mV stage 1
        offset.
      - serious
-     - DECISION_FIX
-     - DECISION_ROW
+     - Each first inverter also takes the opposite stage 2 output through two
+       half-size legs and 1:2 mirrors into its own output, so a common-mode move
+       of op2 and on2 against vm cancels at the first stage and both paths follow
+       op2 - on2. The ss_cold burst gives no errors and an eye of 0.60 to 0.82 UI
+       in every mismatch sample. In the decision testbench a light step that
+       leaves a mean differential offset at op2/on2 is still decided at tt and
+       ff_hot (76 and 55 mV, driver peaks of 157 and 183 mV), but at ss_cold,
+       with 94 mV, one path sticks (17.7 mV peak), and the low crossing ramp
+       misses edges there.
+     - fixed for the burst: ``errors`` and ``eye_width`` over every ss_cold
+       sample. The ss_cold step case of the decision testbench is open and has
+       no row yet
    * - D4
      - The servo's trim gate started at vdd in power-down and settled at about
        45 ns at ss_cold.
      - serious
      - A diode-connected replica holds the trim gate at its operating value in
-       power-down. At the end of power-down it lies within -40 to +20 mV of its
-       operating value at the three corners (-68 to +44 mV over the mismatch
-       samples).
+       power-down. At the end of power-down it lies within -41 to +42 mV of its
+       operating value at the three corners.
      - fixed: ``trim_start`` row (``servo``); ``wake`` at every corner
    * - D5
      - Stage 1 had a gain of about 2, and a stage 1 offset near 3 mV sigma took a
        large share of the swing at ss_cold (eye 0.456 UI in 65 uA sample 1).
      - serious
-     - OFFSET_FIX
-     - OFFSET_ROW
+     - The stage 1 gain stays near 2.6 (8.0 to 8.3 dB). An offset loop cancels
+       the offset instead: an OTA senses the filtered op1 - on1 while fast is
+       high and charges a 55 fF hold capacitor, and a correction pair steers up to
+       50 to 82 uA between op1 and on1. When fast falls the correction is held.
+       The second input of stage 1 stays vlp. Of a 9 mV skew the loop leaves 1.6
+       to 2.0 mV, and with 9 mV of either sign the offset burst at ss_cold gives
+       no errors, with the rising and falling crossings of op2 - on2 at most
+       0.053 UI apart (0.22 UI without the loop).
+     - fixed: ``offset_3sigma`` row; ``offset_residual`` and
+       ``offset_loop_stability`` rows (``servo``)
    * - D6
      - Stage 2 had no DC window over the corners: its pair sat in triode at
        ff_hot and its tail had 59 mV at ss_cold.
@@ -220,7 +237,7 @@ runs that the last column names (``signoff sim signoff/duiker.toml BENCH``).
        sample in seven needed a negative trim.
      - serious
      - The stage 2 tail is cut so that the trim carries 116 to 172 uA at the three
-       corners and 81 to 215 uA over the mismatch samples.
+       corners and 99 to 214 uA over the mismatch samples.
      - fixed: ``trim_current`` row (``servo``, five samples)
    * - D8
      - The end of the fast window froze a ripple of up to 19% of the preamble on
@@ -250,7 +267,13 @@ Changes to the architecture
 
 The first channel simulations changed the post-amplifier's servo and stage 2
 (see the design notes). The changed plan was reviewed in the same way, by a
-reviewer who had only the requirements, the plan and the changes.
+reviewer who had only the requirements, the plan and the changes (C1 and C2).
+The repairs of D1 to D5 changed the LPF, added the stage 1 level loop, the trim
+preset and the preamplifier wake-up scheme, and made the decision stage
+differential. A second reviewer, again with only the specification, the plan
+and a description of these changes with the netlists before and after, made
+estimates without simulation (C3 to C9). Where a later run measured the case,
+the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +302,70 @@ reviewer who had only the requirements, the plan and the changes.
      - None needed on the schematic: the servo testbench gives 59 to 73 degrees.
        It must be checked again with the extracted wiring on vcm.
      - ``servo_stability`` at every corner
+   * - C3
+     - In slow mode vlp is held by 150 fF and wiring alone, while XM12 couples it
+       to t1 through Cgs and to on1 through Cgd. The reviewer's charge balance
+       gives vlp/vpre of 0.15 to 0.24 above a few MHz, so about a fifth of the
+       input is lost at stage 1 at every corner and a stage 1 offset is judged
+       against less swing. The fast-against-slow swing ratio cannot show it.
+     - serious
+     - Open. About 0.5 pF on vlp with a lower fast-path and slow-path resistance
+       keeps both time constants and brings the ratio near 0.08.
+     - post-amplifier AC of vlp/vpre with fast low (not built yet); listed
+   * - C4
+     - When fast falls, vlp keeps the instantaneous ripple of the fast filter, the
+       switch charge and the residual of the wake-up transient. The reviewer
+       estimates 4 to 9 mV at ss_cold before any mismatch. The ss_cold mismatch
+       sample 2 burst (stage 1 offset -6 mV) showed vpre - vlp at +4 mV for the
+       rest of the preamble after a 32 ns window, and op2 - on2 with a mean of
+       -57 to -66 mV.
+     - serious
+     - Partly fixed. The wake window is a quarter longer (31 to 40 ns), so the
+       LPF and the offset loop settle before they are held, and every ss_cold
+       sample then passes. The ripple and switch charge stay. A gradual release
+       of the switch and a dummy driven from a delayed copy of fastb are still
+       to do.
+     - bursts with the pd edge stepped over a preamble period (not built yet);
+       listed
+   * - C5
+     - vref takes its Vgs term from te, which settles only with the crossing servo,
+       so the level loop can still move when the window ends. In the ss_cold
+       sample 2 burst t2 fell from 241 to 228 mV between 36 and 60 ns, after fast
+       had fallen at 37 ns.
+     - serious
+     - Open. Take the Vgs term from a diode copy of the servo pair hanging from
+       vm, and preset vt1g in power-down.
+     - ss_cold burst with t2 and vt1g recorded; listed
+   * - C6
+     - The servo tail XMTE sets the Vgs term of t2's target and has an estimated
+       20 to 40 mV above saturation at ss_cold.
+     - minor
+     - Open. A wider XMTE on its own leg, or the replica of C5.
+     - ``levels`` row with XMTE, which it lists; the row holds at 50 mV or more
+       on the schematic
+   * - C7
+     - XCSNK and XCGK return to pdb, which is vdd while awake, so the input sink
+       follows the supply above about 200 MHz (an estimated 0.8 to 0.95 uA of
+       input current per mV of vdd).
+     - serious
+     - Open. Return both capacitors to vss and lift vsn and vcg at wake-up with
+       extra current legs for a few ns instead.
+     - AC from the supply to the post-amplifier output (not built yet); listed
+   * - C8
+     - XM11 and XM12 at 32 um by 0.13 um put an estimated 60 to 75 fF on vpre
+       against the 45 fF budget, which costs preamplifier bandwidth (1.07 to
+       1.11 GHz in the preamp testbench).
+     - serious
+     - Open. Budget the vpre load again, for example 24 um by 0.18 um with its
+       tail headroom checked.
+     - ``preamp`` testbench f3dB at every corner; listed with the core layout
+   * - C9
+     - The crossing servo's phase margin after the change and the ss_cold
+       mismatch runs were not given in the change.
+     - minor
+     - Measured: 62 to 75 degrees over corners and samples on the schematic
+       (``servo_stability``, ``servo`` with five samples), and ss_cold over
+       mismatch in the ``errors`` and ``eye_width`` rows. With the first drawn
+       core it read 48.7 degrees at tt, so the extracted core must be checked
+       again.
+     - ``servo_stability`` at every corner; ss_cold mismatch bursts
