@@ -63,7 +63,7 @@ typ: netlist deps
 	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(sent|received) ' $$log; done
 
 # each block's shortest bench and the burst at the crossings of the ranges, outside CI
-CROSSING_BENCHES := bias preamp postamp servo wake decision driver injector standby levels noise burst
+CROSSING_BENCHES := bias preamp postamp servo loops wake decision driver injector standby levels noise burst
 crossings: netlist deps
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \

@@ -18,9 +18,9 @@ xcvbd vbd 0 cparasitic C=2p
 cpd pdin 0 200f
 ilight pdin 0 dc {iavg}
 
-xpre pdin vpre nbias pd vdd 0 duiker_preamp
-xwvpre vpre 0 cparasitic C=4f
-xpost vpre op2 on2 vm fast nbias pd vdd 0 duiker_postamp
+* the core, drawn and extracted where the configuration gives its layout
+.include spice/core.spice
+xcore pdin op2 on2 vm fast nbias pd vdd 0 core
 
 * decision stage with its threshold replica, and the channel wiring
 xdec op2 on2 pd dp dn rxd vmr vdd 0 duiker_decision
@@ -39,28 +39,20 @@ vtest vm vmr dc 0 ac 1
 * The level loop holds t2 at vref, a fixed fraction of vm. A test current into
 * vref moves that reference alone, so the loop is found the same way from t2
 * against vref in a second sweep.
-itest 0 xpost.vref dc 0 ac 0
-
-* The offset loop is found from a test current into op1. Holding the hold
-* capacitor CO at a farad opens the loop and leaves the operating point alone,
-* so the loop gain is the open response over the closed one, less 1.
-ioffset 0 xpost.op1 dc 0 ac 0
+itest 0 xcore.xpost.vref dc 0 ac 0
 
 .control
 set num_threads=1
 
-* take the trim current at the operating point, awake and in slow mode
+* take the trim gate at the operating point, awake and in slow mode
 op
 echo "servo: operating point done"
-let trim_ua = 1e6*@n.xpost.xmpt.nsg13_lv_pmos[ids]
-let vsv_op = v(xpost.vsv)
-let vdd_op = v(vdd)
-let hold_farad = @c.xpost.xco.c1[capacitance]
+let vsv_op = v(xcore.xpost.vsv)
 
 * sweep the reference input
 ac dec 40 1k 10g
 echo "servo: ac done"
-let follow = v(xpost.vcm)/v(vm)
+let follow = v(xcore.xpost.vcm)/v(vm)
 let loop = follow/(1 - follow)
 let loop_mag = mag(loop)
 let loop_phase = 180*cph(loop)/pi
@@ -76,7 +68,7 @@ alter vtest acmag = 0
 alter itest acmag = 1u
 ac dec 40 1k 10g
 echo "servo: level loop ac done"
-let level_follow = v(xpost.t2)/v(xpost.vref)
+let level_follow = v(xcore.xpost.t2)/v(xcore.xpost.vref)
 let level_loop = level_follow/(1 - level_follow)
 let level_mag = mag(level_loop)
 let level_phase = 180*cph(level_loop)/pi
@@ -87,65 +79,14 @@ let level_phase_margin_deg = 180 + level_phase_unity
 let level_unity_mhz = level_unity/1e6
 let level_dc_db = db(level_dc)
 
-* sweep the offset loop in fast mode, closed and then opened at CO
-alter itest acmag = 0
-alter ioffset acmag = 1
-alter vfast dc = $&op1.vdd_op
-ac dec 40 1k 10g
-echo "servo: offset loop ac done"
-let offset_closed = v(xpost.op1) - v(xpost.on1)
-alter @c.xpost.xco.c1[capacitance] = 1
-ac dec 40 1k 10g
-echo "servo: offset loop open ac done"
-let offset_loop = (v(xpost.op1) - v(xpost.on1))/ac3.offset_closed - 1
-let offset_mag = mag(offset_loop)
-let offset_phase = 180*cph(offset_loop)/pi
-meas ac offset_dc find offset_mag at=1k
-meas ac offset_unity when offset_mag=1
-meas ac offset_phase_unity find offset_phase at=offset_unity
-let offset_phase_margin_deg = 180 + offset_phase_unity
-let offset_unity_mhz = offset_unity/1e6
-let offset_dc_db = db(offset_dc)
-alter @c.xpost.xco.c1[capacitance] = $&op1.hold_farad
-alter ioffset acmag = 0
-
-* Skew the vpre device of stage 1 as the offset copy does (9 mV at ss_cold).
-* With fast low the loop holds no correction, so the first point of each
-* pair gives the bare offset at op1 and the second the one the loop leaves.
-alter @n.xpost.xm11.nsg13_lv_nmos[w] = 35.0528e-6
-alter vfast dc = 0
-op
-let skew = v(xpost.op1) - v(xpost.on1)
-set wide_held = $&skew
-alter vfast dc = $&op1.vdd_op
-op
-let skew = v(xpost.op1) - v(xpost.on1)
-set wide_closed = $&skew
-alter @n.xpost.xm11.nsg13_lv_nmos[w] = 29.2096e-6
-alter vfast dc = 0
-op
-let skew = v(xpost.op1) - v(xpost.on1)
-set narrow_held = $&skew
-alter vfast dc = $&op1.vdd_op
-op
-let skew = v(xpost.op1) - v(xpost.on1)
-set narrow_closed = $&skew
-echo "servo: skewed operating points done"
-alter @n.xpost.xm11.nsg13_lv_nmos[w] = 32e-6
-alter vfast dc = 0
-let left_wide = abs($wide_closed/$wide_held)
-let left_narrow = abs($narrow_closed/$narrow_held)
-let offset_residual_mv = 9*(left_wide + left_narrow + abs(left_wide - left_narrow))/2
-set offset_residual = $&offset_residual_mv
-
 * wake from power-down with fast mode as the one-shot gives it
-save v(vm) v(vpre) v(xpost.vcm) v(xpost.vsv) v(xpost.t2) v(xpost.vref) v(xpost.vlp) v(xpost.vos) v(xpost.vor)
+save v(vm) v(xcore.vpre) v(xcore.xpost.vcm) v(xcore.xpost.vsv) v(xcore.xpost.t2) v(xcore.xpost.vref) v(xcore.xpost.vlp)
 tran 10p 60n
 echo "servo: transient done"
 
 * take the time after pd falls when each loop stays within 5 mV
-let cross_offset = v(xpost.vcm) - v(vm)
-let level_offset = v(xpost.t2) - v(xpost.vref)
+let cross_offset = v(xcore.xpost.vcm) - v(vm)
+let level_offset = v(xcore.xpost.t2) - v(xcore.xpost.vref)
 meas tran cross_final avg cross_offset from=50n to=60n
 meas tran level_final avg level_offset from=50n to=60n
 let cross_error = abs(cross_offset - cross_final)
@@ -156,21 +97,15 @@ let settle_ns = 1e9*(cross_last - 2n)
 let level_settle_ns = 1e9*(level_last - 2n)
 
 * compare the trim gate's power-down start with its operating value
-meas tran vsv_start find v(xpost.vsv) at=1.9n
+meas tran vsv_start find v(xcore.xpost.vsv) at=1.9n
 let vsv_start_mv = 1e3*(vsv_start - op1.vsv_op)
 
 * Take the charge the switch leaves on vlp as fast falls, with DC light. Any
 * drift of vpre between the two windows is counted too.
-let lpf_error = v(xpost.vlp) - v(vpre)
+let lpf_error = v(xcore.xpost.vlp) - v(xcore.vpre)
 meas tran lpf_before avg lpf_error from=25n to=27n
 meas tran lpf_after avg lpf_error from=28n to=30n
 let inject_mv = 1e3*(lpf_after - lpf_before)
-
-* take the step of the held correction as fast falls
-let hold = v(xpost.vos) - v(xpost.vor)
-meas tran hold_before avg hold from=25n to=27n
-meas tran hold_after avg hold from=28n to=30n
-let offset_hold_step_mv = 1e3*(hold_after - hold_before)
 
 echo "phase_margin_deg = $&ac1.phase_margin_deg"
 echo "unity_mhz = $&ac1.unity_mhz"
@@ -178,17 +113,11 @@ echo "loop_dc_db = $&ac1.loop_dc_db"
 echo "level_phase_margin_deg = $&ac2.level_phase_margin_deg"
 echo "level_unity_mhz = $&ac2.level_unity_mhz"
 echo "level_dc_db = $&ac2.level_dc_db"
-echo "trim_ua = $&op1.trim_ua"
 echo "settle_ns = $&settle_ns"
 let cross_final_mv = 1e3*cross_final
 echo "cross_final_mv = $&cross_final_mv"
 echo "level_settle_ns = $&level_settle_ns"
 echo "vsv_start_mv = $&vsv_start_mv"
 echo "inject_mv = $&inject_mv"
-echo "offset_phase_margin_deg = $&ac4.offset_phase_margin_deg"
-echo "offset_unity_mhz = $&ac4.offset_unity_mhz"
-echo "offset_dc_db = $&ac4.offset_dc_db"
-echo "offset_residual_mv = $offset_residual"
-echo "offset_hold_step_mv = $&offset_hold_step_mv"
 .endc
 .end
