@@ -66,8 +66,10 @@ typ: netlist deps
 CROSSING_BENCHES := bias preamp postamp servo loops wake decision driver injector standby levels noise burst
 crossings: netlist deps
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@missed=""; for bench in $(CROSSING_BENCHES); do \
 	  echo "== crossings: $$bench"; \
 	  signoff sim crossings/duiker_crossings.toml $$bench --samples 0 --out build/crossings/$$bench \
-	    2>&1 | tee build/crossings/$$bench.log | grep -v '^row '; \
-	done
+	    > build/crossings/$$bench.log 2>&1 || missed="$$missed $$bench"; \
+	  grep -v '^row ' build/crossings/$$bench.log || true; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: rows missed or runs failed in:$$missed"; exit 1; fi

@@ -337,3 +337,120 @@ that may fail. At tt and ff_hot the step gives 76 and 55 mV and the driver still
 swings 157 and 183 mV. The limit is the first stage's pull-down at ss_cold, since
 on2 only reaches about 0.70 V there. The bursts at ss_cold are not affected,
 because the offset loop and the LPF leave much less than this at op2/on2.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran each block's testbench and the burst once, on the
+schematic, at six crossings of the ranges outside CI: ss at 1.32 V and -20 C
+(ss_cold_high), ff at 1.08 V and 85 C (ff_hot_low), ss devices with fast passives
+at 1.08 V and -20 C (ss_fast_passives), ff devices with slow passives at 1.32 V
+and 85 C (ff_slow_passives), and tt at -20 C and at 85 C. The first pass ran the
+offset loop's figures inside the servo testbench, before they moved to their own
+testbench, which was then run at the crossings by the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+     - tt_cold
+     - tt_hot
+   * - burst errors (45 and 65 uA)
+     - 0, 0
+     - 0, 0
+     - 4, 4
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - eye width (UI)
+     - 0.92
+     - 0.87
+     - 0
+     - 0.92
+     - 0.93
+     - 0.87
+   * - wake (ns)
+     - 10.9
+     - 11.4
+     - 93.6
+     - 9.8
+     - 13.4 to 14.4
+     - 9.9
+   * - driver swing (mVpp)
+     - 272
+     - 283
+     - 203
+     - 352
+     - 253
+     - 303
+   * - input noise (uA rms)
+     - 0.357
+     - 0.426
+     - 0.397
+     - 0.386
+     - 0.368
+     - 0.403
+   * - power-down current (uA)
+     - 0.37 to 2.8 over the six crossings
+     -
+     -
+     -
+     -
+     -
+   * - smallest headroom, 20 and 90 uA (mV)
+     - 119
+     - 35 (XMS, 90 uA)
+     - 17 (XMCT)
+     - 1.4 (XMOR)
+     - 87
+     - 60
+   * - servo, level loop, offset loop phase margin (degrees)
+     - 70, 53, 59
+     - 67, 58, 83
+     - 76, 61, 71
+     - 60, 53, 77
+     - 66, 55, 65
+     - 68, 57, 79
+   * - trim gate start (mV)
+     - +18
+     - +10
+     - -25
+     - +49
+     - +20
+     - +6
+   * - bias settling (ns)
+     - 8.6
+     - 8.1
+     - 7.8
+     - 9.4
+     - 7.8
+     - 9.0
+   * - vpre 10 ns after pd falls (mV)
+     - 0.5
+     - 0.3
+     - 1.8
+     - 1.0
+     - 0.04
+     - 0.9
+   * - LPF time constants, fast and slow (ns)
+     - within 2.72 to 3.68 and 54.7 to 135 over the six crossings
+     -
+     -
+     -
+     -
+     -
+
+Three crossings break a row. With ss devices and fast passives the burst loses 4
+bits and acquires only at 94 ns. The levels testbench shows the offset loop's
+correction tail XMCT 17 mV above saturation there, and the decision testbench finds
+no dp and dn edges on its ramps. The burst's nodes were not saved there, so the
+cause of the errors is not established. With ff devices and slow passives the
+offset loop's PMOS mirror and replica (XMOP1, XMOP2, XMOR) keep only 1.4 to 9 mV
+above saturation, although the burst there is clean. With ff devices at 1.08 V
+the input sink XMS keeps 35 mV at 90 uA of light. These three cases are listed
+in the open items and are not mended yet. The driver swing at ss_fast_passives
+is 203 mVpp against the 200 mVpp limit.
