@@ -17,30 +17,30 @@ T {duiker_postamp: SIDO stage 1 with a level loop, LPF, limiting stage 2 and cro
 T {at 55 uA (ss_cold < tt < ff_hot): op1, on1 0.91 < 0.89 < 0.85 V, t2 held at 0.56 vm: 0.29 < 0.33 < 0.36 V} 0 -360 0 0 0.25 0.25 {}
 T {stage 1 tail 0.29 < 0.61 < 1.0 mA set by the level loop, stage 2 trim 150 < 168 < 174 uA} 0 -335 0 0 0.25 0.25 {}
 T {tau of the LPF: fast 3.9 > 3.1 > 2.6 ns, slow 132 > 91 > 56 ns} 0 -310 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDB l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=pd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=pdb}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
-T {local pdb} -80 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MNDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local pdb; 1/0.26 um keeps the W/L of 0.5/0.13 um with a drawable finger, so pdb keeps its edge} -80 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MNDB l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l5 lab=pdb}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 lab=pd}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 lab=vss}
-T {local pdb} 340 248 0 0 0.2 0.2 {}
+T {local pdb; 1/0.26 um keeps the W/L of 0.5/0.13 um with a drawable finger, so pdb keeps its edge} 340 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=MPFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 lab=fast}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l11 lab=fastb}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 lab=vdd}
 T {fastb for the LPF switch} 760 248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNFB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNFB l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 170 0 1 {name=l13 lab=fastb}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 lab=fast}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 lab=vss}
-T {fastb for the LPF switch} 1180 248 0 0 0.2 0.2 {}
+T {fastb for the LPF switch; 1/0.26 um keeps the W/L of 0.5/0.13 um with a drawable finger} 1180 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MR0 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l17 lab=vrp}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 lab=nbias}
@@ -143,12 +143,12 @@ C {devices/lab_pin.sym} 820 1220 0 0 {name=l76 lab=fastb}
 C {devices/lab_pin.sym} 860 1250 0 1 {name=l77 lab=xf}
 C {devices/lab_pin.sym} 860 1220 0 1 {name=l78 lab=vdd}
 T {fast switch on the vpre side, so half its charge goes into R_T} 760 1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1220 0 0 {name=MSD l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1220 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1190 0 1 {name=l79 lab=xf}
 C {devices/lab_pin.sym} 1240 1220 0 0 {name=l80 lab=fast}
 C {devices/lab_pin.sym} 1280 1250 0 1 {name=l81 lab=xf}
 C {devices/lab_pin.sym} 1280 1220 0 1 {name=l82 lab=vdd}
-T {dummy takes back the switch charge, within 0.3 mV on vlp} 1180 1268 0 0 0.2 0.2 {}
+T {dummy takes back the switch charge, 1 um as the narrowest drawn finger} 1180 1268 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1220 0 0 {name=RF w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1680 1190 0 0 {name=l83 lab=xf}
 C {devices/lab_pin.sym} 1680 1250 0 0 {name=l84 lab=xr}
@@ -287,28 +287,28 @@ C {sg13g2_pr/rppd.sym} 840 2580 0 0 {name=RZ w=1u l=15u model=rppd body=vss spic
 C {devices/lab_pin.sym} 840 2550 0 0 {name=l165 lab=vz}
 C {devices/lab_pin.sym} 840 2610 0 0 {name=l166 lab=vsv}
 T {3.9 kohm zero, sets the unity gain near 90 MHz, phase margin 58 to 64 degrees} 760 2628 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2580 0 0 {name=MPS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2580 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2550 0 1 {name=l167 lab=vpr}
 C {devices/lab_pin.sym} 1240 2580 0 0 {name=l168 lab=pdb}
 C {devices/lab_pin.sym} 1280 2610 0 1 {name=l169 lab=vsv}
 C {devices/lab_pin.sym} 1280 2580 0 1 {name=l170 lab=vdd}
-T {holds vsv on the preset in pd} 1180 2628 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2580 0 0 {name=MPR l=1u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds vsv on the preset in pd, 1 um as the narrowest drawn finger} 1180 2628 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2580 0 0 {name=MPR l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 2550 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 1660 2580 0 0 {name=l172 lab=vpr}
 C {devices/lab_pin.sym} 1700 2610 0 1 {name=l173 lab=vpr}
 C {devices/lab_pin.sym} 1700 2580 0 1 {name=l174 lab=vdd}
-T {trim replica at about its current density, so vsv starts within 50 mV of its operating value} 1600 2628 0 0 0.2 0.2 {}
+T {trim replica at about its current density, so vsv starts within 50 mV of its operating value; 1/5 um keeps the W/L of 0.2 with a drawable finger} 1600 2628 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2100 2580 0 0 {name=RPR w=0.5u l=450u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 2550 0 0 {name=l175 lab=vpr}
 C {devices/lab_pin.sym} 2100 2610 0 0 {name=l176 lab=vpf}
 T {1.2 Mohm, about 1 uA in pd, 2 uA at ff_hot} 2020 2628 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2580 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2580 0 0 {name=MPF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 2550 0 1 {name=l177 lab=vpf}
 C {devices/lab_pin.sym} 2500 2580 0 0 {name=l178 lab=pd}
 C {devices/lab_pin.sym} 2540 2610 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 2540 2580 0 1 {name=l180 lab=vss}
-T {preset foot, off while awake} 2440 2628 0 0 0.2 0.2 {}
+T {preset foot, off while awake, 1 um as the narrowest drawn finger} 2440 2628 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RDA w=0.5u l=89u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2890 0 0 {name=l181 lab=vm}
 C {devices/lab_pin.sym} 0 2950 0 0 {name=l182 lab=vref}
@@ -355,12 +355,12 @@ C {sg13g2_pr/cap_cmim.sym} 420 3260 0 0 {name=CLT model=cap_cmim w=14u l=14u m=1
 C {devices/lab_pin.sym} 420 3230 0 0 {name=l207 lab=vt1g}
 C {devices/lab_pin.sym} 420 3290 0 0 {name=l208 lab=vss}
 T {0.3 pF with the MT1T gate, phase margin 58 to 66 degrees} 340 3308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3260 0 0 {name=MLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3260 0 0 {name=MLD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 3230 0 1 {name=l209 lab=vt1g}
 C {devices/lab_pin.sym} 820 3260 0 0 {name=l210 lab=pd}
 C {devices/lab_pin.sym} 860 3290 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 860 3260 0 1 {name=l212 lab=vss}
-T {trim gate to vss in pd} 760 3308 0 0 0.2 0.2 {}
+T {trim gate to vss in pd, 1 um as the narrowest drawn finger} 760 3308 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3260 0 0 {name=MPU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3230 0 1 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1240 3260 0 0 {name=l214 lab=pdb}
@@ -396,8 +396,8 @@ T {LPF end wiring} 760 3648 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 3600 0 0 {name=RDT w=0.5u l=67.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 3570 0 0 {name=l231 lab=te}
 C {devices/lab_pin.sym} 1260 3630 0 0 {name=l232 lab=vrt}
-T {Vt term of the level reference} 1180 3648 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3600 0 0 {name=MRT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Vt term of the level reference, 1 um as the narrowest drawn finger} 1180 3648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3600 0 0 {name=MRT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 3570 0 1 {name=l233 lab=vref}
 C {devices/lab_pin.sym} 1660 3600 0 0 {name=l234 lab=pdb}
 C {devices/lab_pin.sym} 1700 3630 0 1 {name=l235 lab=vrt}

@@ -184,12 +184,12 @@ C {devices/lab_pin.sym} 400 1560 0 0 {name=l98 lab=pd}
 C {devices/lab_pin.sym} 440 1590 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 440 1560 0 1 {name=l100 lab=vss}
 T {vcg to vss in pd} 340 1608 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1560 0 0 {name=MDI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1560 0 0 {name=MDI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1530 0 1 {name=l101 lab=pdin}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l102 lab=pd}
 C {devices/lab_pin.sym} 860 1590 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 860 1560 0 1 {name=l104 lab=vss}
-T {holds pdin in pd, 0.3 um for low capacitance} 760 1608 0 0 0.2 0.2 {}
+T {holds pdin in pd, 1 um, the narrowest finger the MOS generator draws} 760 1608 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 1560 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1530 0 0 {name=l105 lab=vx}
 C {devices/lab_pin.sym} 1260 1590 0 0 {name=l106 lab=vss}
