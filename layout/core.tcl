@@ -24,6 +24,21 @@ proc nmos {row name w l nf nets} { add_device $row [list $name nmos $w $l $nf $n
 proc pmos {row name w l nf nets} { add_device $row [list $name pmos $w $l $nf $nets] }
 proc res {row name kind w l nets} { add_device $row [list $name $kind $w $l 1 $nets] }
 proc gap {row width} { add_device $row [list gap gap $width 0 0 {}] }
+
+# pad a row with a gap so that its next device starts at x
+proc align {row x} {
+    global row_devices device_gap
+    set end 0.0
+    if {[info exists row_devices($row)]} {
+        foreach spec $row_devices($row) {
+            lassign $spec name kind w l nf
+            set finger [expr {$kind in {nmos pmos} ? double($w) / $nf : $w}]
+            set width [lindex [extent $kind $finger $l $nf] 0]
+            set end [expr {$end + $width + ($kind eq "gap" ? 0 : $device_gap)}]
+        }
+    }
+    if {$x > $end} { gap $row [expr {$x - $end}] }
+}
 # a long resistor as equal segments in series, joined alternately at the bottom and the top
 proc res_chain {row name kind w l segments nets} {
     lassign $nets top bottom
@@ -41,6 +56,7 @@ proc res_chain {row name kind w l segments nets} {
 
 proc cap {name w l nets} { global caps; lappend caps [list $name $w $l $nets] }
 set caps {}
+set critical_nets {}
 
 proc add_device {row spec} {
     global row_devices rows
@@ -161,8 +177,9 @@ proc draw_taps {} {
 
 # MIM capacitors in a row above the top channel, each plate dropped on Metal4 into it
 proc plan_caps {} {
-    global caps rows links cap_places
+    global caps rows links cap_places cap_right
     set top [lindex $rows end]
+    set cap_right 0.0
     set x 0.0
     set cap_places {}
     foreach item $caps {
@@ -172,6 +189,7 @@ proc plan_caps {} {
         lappend cap_places [list $name $w $l $x]
         lappend links [list $top above [expr {$x + 1.0}] 0 $lower cap]
         lappend links [list $top above [expr {$x + $width + 2.2}] 0 $upper cap]
+        set cap_right [expr {$x + $width + 3.2}]
         set x [expr {$x + $width + 5.0}]
     }
 }
@@ -192,13 +210,26 @@ proc plan_trunks {} {
         lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
     }
     set taken {}
+    # keep trunks a Metal4 space clear of the capacitor drops, which are off the slot grid
     foreach link $links {
-        if {[lindex $link 5] eq "cap"} { lappend taken [expr {int(round(([lindex $link 2] - 0.4) / 0.8))}] }
+        if {[lindex $link 5] ne "cap"} { continue }
+        set x [lindex $link 2]
+        for {set slot [expr {int(floor(($x - 1.1) / 0.8))}]} {$slot * 0.8 + 0.4 < $x + 0.7} {incr slot} {
+            if {abs($slot * 0.8 + 0.4 - $x) < 0.7} { lappend taken $slot }
+        }
     }
-    foreach item [lsort -real -index 1 $wanted] {
+    # give the signal nets their slots first, then take the free slot nearest each median
+    global critical_nets
+    set wanted [lsort -real -index 1 $wanted]
+    set first [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? $item : [continue]}}]
+    set rest [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? [continue] : $item}}]
+    foreach item [concat $first $rest] {
         lassign $item net x
-        set slot [expr {int(round($x / 0.8))}]
-        while {[lsearch -integer $taken $slot] >= 0} { incr slot }
+        set home [expr {int(round(($x - 0.4) / 0.8))}]
+        for {set step 0} {1} {incr step} {
+            set slot [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$slot >= 0 && [lsearch -integer $taken $slot] < 0} { break }
+        }
         lappend taken $slot
         set trunk($net) [expr {$slot * 0.8 + 0.4}]
     }
@@ -401,10 +432,10 @@ proc draw_ports {ports} {
     }
 }
 
-# substrate ring around the core, tied to every vss track at its left end
+# substrate ring around the rows and the capacitors, tied to every vss track at its left end
 proc draw_ring {height} {
-    global rows row_width channel_tracks supply_width
-    set width 0.0
+    global rows row_width channel_tracks supply_width cap_right
+    set width $cap_right
     foreach row $rows { set width [expr {max($width, $row_width($row))}] }
     set left -3.0
     box $left -2.0 [expr {$width + 3.0}] [expr {$height + 2.0}]
@@ -439,3 +470,236 @@ proc build {cell ports} {
     draw_ports $ports
     return $height
 }
+
+# Device sizes of the preamplifier and post-amplifier schematics: kind, total W,
+# L and fingers for MOS, or kind, W and L for resistors and MIM capacitors
+set sizes {
+    xpre {
+        MPDB {pmos 8 0.2 4}     MNDB {nmos 1 0.13 1}
+        MN0  {nmos 10 0.5 2}    R0   {rsil 0.5 34.4}
+        MP0  {pmos 10 0.3 10}   RP0  {rppd 2 7.4}
+        MB   {pmos 23 0.3 23}   RB   {rppd 2 3.1}
+        MP2  {pmos 18 0.3 18}   RP2  {rppd 3.6 7.4}
+        MP3  {pmos 20 0.3 20}   RP3  {rppd 4 7.4}
+        MN3  {nmos 30 0.2 6}    M1S  {nmos 22.5 0.13 5}   RN3 {rsil 6 47}
+        MS   {nmos 50 0.2 10}   RS   {rsil 10 47}
+        MN5  {nmos 4 0.2 1}     RN5  {rsil 1 47}          RD  {rppd 2 0.5}
+        M1   {nmos 40.5 0.13 9} RG   {rppd 1 5}
+        M1C  {nmos 13.5 0.13 4} RG2  {rppd 1 10}          RT  {rppd 1 6}
+        M1R  {nmos 22.5 0.13 5} RSR  {rppd 3 15.4}
+        MPU  {pmos 1 0.13 1}    MDS  {nmos 1 0.13 1}
+        MDG  {nmos 1 0.13 1}    MDI  {nmos 1 0.13 1}
+        CG2  {cmim 14 14}       CSN  {cmim 24 24}         CBP {cmim 10 10}
+        CG   {cmim 16 16}       CSNK {cmim 18 18}         CGK {cmim 17 17}
+    }
+    xpost {
+        MPDB {pmos 1 0.26 1}    MNDB {nmos 1 0.26 1}
+        MPFB {pmos 1 0.13 1}    MNFB {nmos 1 0.26 1}
+        MR0  {nmos 5 0.5 1}     RR0  {rsil 0.5 68.8}
+        MRP  {pmos 5 0.3 5}     RRP  {rppd 1 7.4}
+        MRP2 {pmos 15 0.3 15}   RRP2 {rppd 3 7.4}
+        MRN  {nmos 30 0.5 6}    RRN  {rsil 1.5 5}         MSWR {nmos 15 0.13 3}
+        M11  {nmos 32 0.13 8}   M12  {nmos 32 0.13 8}
+        R11  {rppd 2 7.7}       R12  {rppd 2 7.7}
+        MT1  {nmos 40 0.5 8}    RT1  {rsil 2 5}
+        MT1T {nmos 100 0.3 20}  MSW1 {nmos 80 0.13 16}
+        RL   {rhigh 0.5 115}    CL   {cmim 10 10}
+        MSP  {pmos 1 0.13 1}    MSD  {pmos 1 0.13 1}
+        RF   {rppd 1 30}        RS   {rsil 0.5 280}
+        M21  {nmos 24 0.18 6}   M22  {nmos 24 0.18 6}
+        R21  {rppd 1 20.62}     R22  {rppd 1 20.62}
+        MH1  {pmos 12 0.13 6}   MH2  {pmos 12 0.13 6}
+        CN1  {cmim 2.85 2.85}   CN2  {cmim 2.85 2.85}
+        MT2  {nmos 180 0.5 36}  RT2  {rsil 9 5}           MSW2 {nmos 90 0.13 18}
+        MPT  {pmos 32 0.3 8}
+        MHN  {nmos 4 0.5 1}     RHN  {rsil 0.5 86}
+        MHB  {pmos 2 0.13 1}    MHU  {pmos 1 0.13 1}
+        RC1  {rhigh 0.5 16.8}   RC2  {rhigh 0.5 16.8}
+        ME1  {nmos 72 0.5 12}   ME2  {nmos 72 0.5 12}
+        MEP1 {pmos 4 1 1}       MEP2 {pmos 4 1 1}
+        MTE  {nmos 5 0.5 1}
+        CC   {cmim 20 20}       RZ   {rppd 1 15}
+        MPS  {pmos 1 0.13 1}    MPR  {pmos 1 5 1}
+        RPR  {rhigh 0.5 450}    MPF  {nmos 1 0.13 1}
+        RDA  {rhigh 0.5 89}     RDB  {rhigh 0.5 73.5}
+        MLH  {pmos 4 0.13 2}    RLT  {rppd 1 54}
+        MLA  {pmos 40 0.5 8}    MLB  {pmos 40 0.5 8}
+        MLN1 {nmos 1 0.3 1}     MLN2 {nmos 1 0.3 1}
+        CLT  {cmim 14 14}       MLD  {nmos 1 0.13 1}
+        MPU1 {pmos 1 0.13 1}    MDT  {nmos 1 0.13 1}
+        RDT  {rhigh 0.5 67.3}   MRT  {nmos 1 0.13 1}
+    }
+}
+
+# nets that the two blocks share; every other net is local to its block
+set shared_nets {pdin vpre nbias pd vdd vss op2 on2 vm fast}
+set critical_nets {vpre op2 on2 xpost/op1 xpost/on1 xpre/vx pdin}
+set segment_limit 24.0
+
+proc net_of {block net} {
+    global shared_nets
+    if {$net in $shared_nets} { return $net }
+    return "$block/$net"
+}
+
+proc size_of {block name} {
+    global sizes
+    return [dict get $sizes $block $name]
+}
+
+# fewest equal segments under the limit whose length stays on the 10 nm grid
+proc segment_count {l limit} {
+    set units [expr {int(round($l * 100))}]
+    set count [expr {int(ceil($l / $limit))}]
+    while {$units % $count} { incr count }
+    return $count
+}
+
+# one schematic device, nets as {drain-or-top source-or-bottom gate}
+proc place {row block name nets {limit ""}} {
+    global segment_limit
+    if {$limit eq ""} { set limit $segment_limit }
+    set size [size_of $block $name]
+    set nets [lmap net $nets {net_of $block $net}]
+    set instance "${block}_$name"
+    lassign $size kind w l nf
+    switch $kind {
+        nmos - pmos {
+            lassign $nets drain source gate
+            $kind $row $instance $w $l $nf [list $source $drain $gate]
+        }
+        cmim { cap $instance $w $l $nets }
+        default {
+            set count [segment_count $l $limit]
+            if {$count == 1} {
+                res $row $instance $kind $w $l $nets
+            } else {
+                res_chain $row $instance $kind $w $l $count $nets
+            }
+        }
+    }
+}
+
+proc place_all {row block items} {
+    foreach {name nets} $items { place $row $block $name $nets }
+}
+
+# a dummy finger of a pair's size with every terminal on the rail
+proc dummy {row block name} {
+    lassign [size_of $block $name] kind w l nf
+    set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+    $kind $row "${block}_${name}_dummy[incr ::dummies]" [expr {double($w) / $nf}] $l 1 [list $rail $rail $rail]
+}
+
+# a matched pair as ABBA, each half of each device being one unit, between dummies
+proc centroid {row block first first_nets second second_nets} {
+    set units {}
+    foreach name [list $first $second] nets [list $first_nets $second_nets] {
+        lassign [size_of $block $name] kind w l nf
+        lassign [lmap net $nets {net_of $block $net}] drain source gate
+        set half [list $kind [expr {$w / 2.0}] $l [expr {$nf / 2}] [list $source $drain $gate]]
+        lappend units [list "${block}_${name}_1" {*}$half] [list "${block}_${name}_2" {*}$half]
+    }
+    dummy $row $block $first
+    foreach index {0 2 3 1} {
+        lassign [lindex $units $index] instance kind w l nf nets
+        $kind $row $instance $w $l $nf $nets
+    }
+    dummy $row $block $first
+}
+
+set dummies 0
+
+# Rows from the bottom: resistors, NMOS, PMOS and the signal row. The
+# preamplifier's devices take the left end of each row and its capacitors lie
+# over the left end of the signal row, so that its bias nets stay clear of
+# the signal path on the right.
+set signal_x 112
+
+# resistors, the preamplifier's mirror degeneration side by side
+place_all low_r xpre {
+    RP0 {vdd sp0}  RP2 {vdd sp2}  RP3 {vdd sp3}
+    RD {vdd vcg2}  RSR {vsr vss}
+    R0 {sn0 vss}  RN3 {sn3 vss}  RS {sn4 vss}  RN5 {sn5 vss}
+}
+align low_r $signal_x
+place_all low_r xpost {
+    RS {xr vlp}  RF {xf xr}
+    RT1 {st1 sw1}  RT2 {st2 sw2}  RZ {vz vsv}
+    RRP {vdd srp}  RRP2 {vdd srp2}  RR0 {sr0 vss}  RRN {srn swr}  RHN {shn vss}
+    RPR {vpr vpf}  RDA {vm vref}  RDB {vref vss}  RDT {te vrt}  RLT {sl tl}
+}
+
+# NMOS: the preamplifier's servo and bias, then the post-amplifier's bias,
+# servo and level loop
+place_all low_n xpre {
+    MNDB {pdb vss pd}  MDS {vsn vss pd}  MDG {vcg vss pd}
+    MN0 {vbp sn0 nbias}  MN5 {vcg2 sn5 vsn}  MN3 {dn3 sn3 vsn}  M1S {vsn dn3 vcg}
+    M1R {vcg vsr vcg}
+}
+align low_n $signal_x
+place_all low_n xpost {
+    MNDB {pdb vss pd}  MNFB {fastb vss fast}  MDT {vtn vss pd}  MPF {vpf vss pd}
+    MLD {vt1g vss pd}  MRT {vref vrt pdb}
+    MR0 {vrp sr0 nbias}  MHN {vhp shn nbias}  MRN {vtn srn vtn}  MSWR {swr vss pdb}
+    MTE {te vss vtn}  MLN1 {nla vss nla}  MLN2 {vt1g vss nla}
+}
+centroid low_n xpost ME1 {ea1 te vcm} ME2 {vsv te vm}
+
+# PMOS: the preamplifier's bias mirror, then the input device's source, the
+# LPF switch and the stage 2 helpers under the devices that they drive
+place_all mid_p xpre {
+    MPU {vbp vdd pdb}  MPDB {pdb vdd pd}
+    MP0 {vbp sp0 vbp}  MP2 {vsn sp2 vbp}  MP3 {vcg sp3 vbp}
+}
+align mid_p $signal_x
+place mid_p xpre MB {vx sb vbp}
+place_all mid_p xpost {
+    MSP {xf vpre fastb}  MSD {xf xf fast}
+}
+align mid_p [expr {$signal_x + 45}]
+place_all mid_p xpost {
+    MH1 {op2 vdd vhp}  MH2 {on2 vdd vhp}  MPT {t2 vdd vsv}
+    MRP {vrp srp vrp}  MRP2 {vtn srp2 vrp}  MEP1 {ea1 vdd ea1}  MEP2 {vsv vdd ea1}
+    MHB {vhp vdd vhp}  MHU {vhp vdd pdb}  MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}
+    MPS {vsv vpr pdb}  MPR {vpr vdd vpr}  MLH {sl vdd pd}
+}
+centroid mid_p xpost MLA {nla tl t2} MLB {vt1g tl vref}
+
+# signal path: input sink and device, cascode, stage 1 and its loads, stage 2
+# and its loads, then the tails; resistors folded to the height of the row
+set segment_limit 12.0
+align sig $signal_x
+place_all sig xpre {
+    MS {pdin sn4 vsn}  MDI {pdin vss pd}  M1 {vx pdin vg1}  RG {vcg vg1}
+    M1C {vpre vx vg2}  RG2 {vcg2 vg2}  RT {vpre vdd}  RB {vdd sb}
+}
+place sig xpost RL {vpre vlp}
+centroid sig xpost M11 {op1 t1 vpre} M12 {on1 t1 vlp}
+place_all sig xpost {
+    R11 {vdd op1}  R12 {vdd on1}
+}
+centroid sig xpost M21 {on2 t2 op1} M22 {op2 t2 on1}
+place_all sig xpost {
+    R21 {vdd on2}  R22 {vdd op2}  RC1 {vcm op2}  RC2 {vcm on2}
+    MT1 {t1 st1 vtn}  MT1T {t1 sw1 vt1g}  MSW1 {sw1 vss pdb}
+    MT2 {t2 st2 vtn}  MSW2 {sw2 vss pdb}
+}
+
+# MIM capacitors: the preamplifier's over the free left end of the signal row,
+# then the LPF capacitor and the stage 2 capacitors over stage 1
+foreach name {CBP CG CG2 CSN CSNK CGK} nets {{vdd vbp} {vcg vss} {vcg2 vss} {vsn vss} {vsn pdb} {vcg pdb}} {
+    place sig xpre $name $nets
+}
+place sig xpost CL {vlp vss}
+place sig xpost CN1 {op1 op2}
+place sig xpost CN2 {on1 on2}
+foreach name {CLT CC} nets {{vt1g vss} {vdd vz}} { place sig xpost $name $nets }
+
+# build the cell and write its GDS
+set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]
+build core {pdin op2 on2 vm fast nbias pd vdd vss}
+select top cell
+gds write $output
+puts "core: wrote $output"
+quit -noprompt
