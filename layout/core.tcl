@@ -12,7 +12,7 @@ set track_pitch 0.8
 set track_width 0.4
 set supply_width 2.0
 set device_gap 0.7
-set channel_margin 0.8
+set channel_margin 0.4
 set supplies {vdd vss}
 
 array set placed {}
@@ -55,6 +55,8 @@ proc res_chain {row name kind w l segments nets} {
 }
 
 proc cap {name w l nets} { global caps; lappend caps [list $name $w $l $nets] }
+# start the next capacitor at x or further right
+proc cap_align {x} { global caps; lappend caps [list align $x 0 {}] }
 set caps {}
 set critical_nets {}
 
@@ -184,6 +186,10 @@ proc plan_caps {} {
     set cap_places {}
     foreach item $caps {
         lassign $item name w l nets
+        if {$name eq "align"} {
+            set x [expr {max($x, $w)}]
+            continue
+        }
         lassign $nets upper lower
         set width [expr {$w + 1.2}]
         lappend cap_places [list $name $w $l $x]
@@ -218,7 +224,8 @@ proc plan_trunks {} {
             if {abs($slot * 0.8 + 0.4 - $x) < 0.7} { lappend taken $slot }
         }
     }
-    # give the signal nets their slots first, then take the free slot nearest each median
+    # Give the signal nets their slots first, each with a free slot either side to
+    # keep its coupling low, then take the free slot nearest each median.
     global critical_nets
     set wanted [lsort -real -index 1 $wanted]
     set first [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? $item : [continue]}}]
@@ -231,6 +238,7 @@ proc plan_trunks {} {
             if {$slot >= 0 && [lsearch -integer $taken $slot] < 0} { break }
         }
         lappend taken $slot
+        if {$net in $critical_nets} { lappend taken [expr {$slot - 1}] [expr {$slot + 1}] }
         set trunk($net) [expr {$slot * 0.8 + 0.4}]
     }
 }
@@ -657,7 +665,7 @@ place mid_p xpre MB {vx sb vbp}
 place_all mid_p xpost {
     MSP {xf vpre fastb}  MSD {xf xf fast}
 }
-align mid_p [expr {$signal_x + 45}]
+align mid_p [expr {$signal_x + 70}]
 place_all mid_p xpost {
     MH1 {op2 vdd vhp}  MH2 {on2 vdd vhp}  MPT {t2 vdd vsv}
     MRP {vrp srp vrp}  MRP2 {vtn srp2 vrp}  MEP1 {ea1 vdd ea1}  MEP2 {vsv vdd ea1}
@@ -687,11 +695,12 @@ place_all sig xpost {
 }
 
 # MIM capacitors: the preamplifier's over the free left end of the signal row,
-# then the LPF capacitor and the stage 2 capacitors over stage 1
+# the LPF capacitor beside stage 1 and the stage 2 capacitors over stage 2
 foreach name {CBP CG CG2 CSN CSNK CGK} nets {{vdd vbp} {vcg vss} {vcg2 vss} {vsn vss} {vsn pdb} {vcg pdb}} {
     place sig xpre $name $nets
 }
 place sig xpost CL {vlp vss}
+cap_align [expr {$signal_x + 62}]
 place sig xpost CN1 {op1 op2}
 place sig xpost CN2 {on1 on2}
 foreach name {CLT CC} nets {{vt1g vss} {vdd vz}} { place sig xpost $name $nets }
