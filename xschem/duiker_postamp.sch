@@ -524,7 +524,7 @@ T {matches RO3, so vof balances at osa} 4590 -20 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 4560 60 0 0 {name=l212 lab=ob}
 N 4400 50 4480 50 {}
 N 4540 50 4560 50 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4510 30 1 0 {name=MOC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4510 30 1 0 {name=MOC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4510 10 1 0 {name=l213 lab=fast}
 C {devices/lab_pin.sym} 4510 50 3 0 {name=l214 lab=vdd}
 T {joins the pair drains while fast is low, so vof parks at osa} 4420 -60 0 0 0.2 0.2 {}
@@ -547,22 +547,22 @@ C {devices/lab_pin.sym} 4400 220 0 1 {name=l219 lab=vss}
 T {OTA tail 20 uA = MRN x 2/15, on in both modes, so the mirror never steps} 4430 240 0 0 0.2 0.2 {}
 N 4160 -600 4160 -140 {}
 N 4160 -80 4240 -80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -110 0 0 {name=MOU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -110 0 0 {name=MOU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -110 0 0 {name=l220 lab=pdb}
 C {devices/lab_pin.sym} 4160 -110 0 1 {name=l221 lab=vdd}
 T {pd pull-up} 4020 -150 0 0 0.2 0.2 {}
 N 4640 -600 4640 -140 {}
 N 4560 -80 4640 -80 {}
 N 4640 -80 4900 -80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -110 0 1 {name=MOU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -110 0 1 {name=MOU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4680 -110 0 1 {name=l222 lab=pdb}
 C {devices/lab_pin.sym} 4640 -110 0 0 {name=l223 lab=vdd}
 T {pd pull-up} 4700 -150 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 4780 -80 0 0 {name=l224 lab=vof}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -50 0 0 {name=MOS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -50 0 0 {name=MOS l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4860 -50 0 0 {name=l225 lab=fastb}
 C {devices/lab_pin.sym} 4900 -50 0 1 {name=l226 lab=vdd}
-T {closes the loop while fast is high} 4930 -60 0 0 0.2 0.2 {}
+T {closes the loop while fast is high, W/L of 0.5/0.13 for the same on resistance} 4930 -60 0 0 0.2 0.2 {}
 N 4900 -20 4900 40 {}
 N 4900 40 4900 160 {}
 N 4900 160 4900 260 {}
@@ -570,10 +570,10 @@ N 4900 40 5020 40 {}
 N 5020 40 5020 70 {}
 N 5020 130 5020 160 {}
 N 4900 160 5020 160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MOSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MOSD l=0.16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4980 100 0 0 {name=l227 lab=fast}
 C {devices/lab_pin.sym} 5020 100 0 1 {name=l228 lab=vdd}
-T {dummy takes back the switch charge} 5050 90 0 0 0.2 0.2 {}
+T {dummy takes back the switch charge, 0.6 of the MOS gate area} 5050 90 0 0 0.2 0.2 {}
 N 4900 260 5000 260 {}
 N 5000 260 5300 260 {}
 C {devices/lab_wire.sym} 5150 260 0 0 {name=l229 lab=vos}
@@ -623,7 +623,7 @@ T {correction tail 50 uA (ss_cold), covers 3 sigma of stage 1 and the LPF error}
 N 5780 -600 5780 -140 {}
 N 5780 -80 5850 -80 {}
 N 5850 -80 6000 -80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5760 -110 0 0 {name=MOU3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 -110 0 0 {name=MOU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5740 -110 0 0 {name=l242 lab=pdb}
 C {devices/lab_pin.sym} 5780 -110 0 1 {name=l243 lab=vdd}
 T {pd pull-up} 5640 -150 0 0 0.2 0.2 {}
