@@ -336,6 +336,27 @@ proc draw_caps {} {
     }
 }
 
+# A long narrow leak device: the generator's gate contact at the source end
+# crowds the source pad, so draw it without one and contact the gate midway.
+proc narrow_device {kind name w l x y} {
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 m 1 topc 0 botc 0
+    set first [expr {$kind eq "nmos" ? 0.15 : 0.46}]
+    set right [expr {$first + $l + 0.38}]
+    set low [expr {$y + $w / 2.0 + 0.2}]
+    rect metal1 [expr {$x + 0.05}] $low [expr {$x + $first + 0.15}] [expr {$low + 0.21}]
+    rect metal1 [expr {$x + $right - 0.15}] $low [expr {$x + $right + $first - 0.05}] [expr {$low + 0.21}]
+    # Its dogbone moves the drain contact 0.06 um right of the strap.
+    set strap [expr {$x + $right}]
+    rect metal2 [expr {$strap - 0.1}] [expr {$low - 0.05}] [expr {$strap + 0.16}] [expr {$low + 0.26}]
+    set middle [expr {$x + $first + 0.5 * ($l + 0.38)}]
+    set top [expr {$y + $w + ($kind eq "nmos" ? 0.5 : 0.53)}]
+    rect poly [expr {$middle - 0.2}] [expr {$top - 0.08}] [expr {$middle + 0.2}] [expr {$top + 0.35}]
+    rect polycont [expr {$middle - 0.08}] [expr {$top + 0.07}] [expr {$middle + 0.08}] [expr {$top + 0.23}]
+    rect metal1 [expr {$middle - 0.15}] [expr {$top - 0.05}] [expr {$middle + 0.15}] [expr {$top + 0.35}]
+    rect via1 [expr {$middle - 0.13}] [expr {$top}] [expr {$middle + 0.13}] [expr {$top + 0.3}]
+    rect metal2 [expr {$middle - 0.1}] [expr {$top - 0.05}] [expr {$middle + 0.1}] [expr {$top + 0.35}]
+}
+
 # draw every device with its generator, lower left at its planned place
 proc draw_devices {} {
     global placed row_base cells
@@ -346,7 +367,9 @@ proc draw_devices {} {
             nmos - pmos {
                 box $x $y [expr {$x + 0.1}] [expr {$y + 0.1}]
                 set finger [expr {double($w) / $nf}]
-                if {$nf == 1} {
+                if {$nf == 1 && $finger < 1.0} {
+                    narrow_device $kind $name $finger $l $x $y
+                } elseif {$nf == 1} {
                     magic::gencell sg13g2::sg13_lv_$kind $name w $finger l $l nf 1 m 1 botc 0
                 } else {
                     # Shorter source and drain vias keep their Metal2 clear of the joined gate bar.
@@ -536,6 +559,15 @@ set sizes {
         CLT  {cmim 14 14}       MLD  {nmos 1 0.13 1}
         MPU1 {pmos 1 0.13 1}    MDT  {nmos 1 0.13 1}
         RDT  {rhigh 0.5 67.3}   MRT  {nmos 1 0.13 1}
+        RO1  {rhigh 0.5 6}      RO2  {rhigh 0.5 6}
+        RO3  {rhigh 0.5 4}      RO4  {rhigh 0.5 4}        RO5 {rhigh 0.5 4}
+        MOP1 {pmos 16 0.5 4}    MOP2 {pmos 16 0.5 4}      MOR {pmos 16 0.5 4}
+        MO1  {nmos 8 0.5 2}     MO2  {nmos 8 0.5 2}       MOT {nmos 4 0.5 1}
+        MC1  {nmos 8 0.13 2}    MC2  {nmos 8 0.13 2}      MCT {nmos 12 0.5 3}
+        MON  {nmos 2 0.5 1}
+        MOC  {pmos 1 0.13 1}    MOS  {pmos 1 0.26 1}      MOSD {pmos 1 0.16 1}
+        MOU1 {pmos 1 0.13 1}    MOU2 {pmos 1 0.13 1}      MOU3 {pmos 1 0.13 1}
+        MOK  {pmos 0.15 120 1}  CO   {cmim 6 6}
     }
 }
 
@@ -674,6 +706,21 @@ place_all mid_p xpost {
 }
 centroid mid_p xpost MLA {nla tl t2} MLB {vt1g tl vref}
 
+# stage 1 offset loop
+place_all low_r xpost {
+    RO1 {op1 sop}  RO2 {on1 son}  RO3 {osa oa}  RO4 {vof ob}  RO5 {vor orr}
+}
+place_all low_n xpost {
+    MO1 {oa tos sop}  MO2 {ob tos son}  MOT {tos vss vtn}
+    MC1 {op1 tc vos}  MC2 {on1 tc vor}  MCT {tc vss vtn}  MON {orr vss vtn}
+}
+place_all mid_p xpost {
+    MOP1 {osa vdd oa}  MOP2 {vof vdd oa}  MOR {vor vdd orr}
+    MOC {oa ob fast}  MOS {vos vof fastb}  MOSD {vos vos fast}
+    MOU1 {vof vdd pdb}  MOU2 {osa vdd pdb}  MOU3 {vor vdd pdb}
+    MOK {vos vor vss}
+}
+
 # signal path: input sink and device, cascode, stage 1 and its loads, stage 2
 # and its loads, then the tails; resistors folded to the height of the row
 set segment_limit 12.0
@@ -703,7 +750,7 @@ place sig xpost CL {vlp vss}
 cap_align [expr {$signal_x + 62}]
 place sig xpost CN1 {op1 op2}
 place sig xpost CN2 {on1 on2}
-foreach name {CLT CC} nets {{vt1g vss} {vdd vz}} { place sig xpost $name $nets }
+foreach name {CLT CC CO} nets {{vt1g vss} {vdd vz} {vos vor}} { place sig xpost $name $nets }
 
 # build the cell and write its GDS
 set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]
