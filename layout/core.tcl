@@ -25,8 +25,8 @@ proc pmos {row name w l nf nets} { add_device $row [list $name pmos $w $l $nf $n
 proc res {row name kind w l nets} { add_device $row [list $name $kind $w $l 1 $nets] }
 proc gap {row width} { add_device $row [list gap gap $width 0 0 {}] }
 
-# pad a row with a gap so that its next device starts at x
-proc align {row x} {
+# where the next device of a row would start
+proc row_end {row} {
     global row_devices device_gap
     set end 0.0
     if {[info exists row_devices($row)]} {
@@ -37,6 +37,12 @@ proc align {row x} {
             set end [expr {$end + $width + ($kind eq "gap" ? 0 : $device_gap)}]
         }
     }
+    return $end
+}
+
+# pad a row with a gap so that its next device starts at x
+proc align {row x} {
+    set end [row_end $row]
     if {$x > $end} { gap $row [expr {$x - $end}] }
 }
 # a long resistor as equal segments in series, joined alternately at the bottom and the top
@@ -86,9 +92,10 @@ proc terminals {kind w l nf nets height} {
         nmos - pmos {
             lassign $nets even odd gate
             set first [expr {$kind eq "nmos" ? 0.15 : 0.46}]
+            set foot [expr {$nf > 1 ? 0.55 : $w / 2.0 + 0.3}]
             for {set strip 0} {$strip <= $nf} {incr strip} {
                 set net [expr {$strip % 2 ? $odd : $even}]
-                lappend found [list below [expr {$first + $strip * $pitch}] [expr {$w / 2.0 + 0.3}] $net]
+                lappend found [list below [expr {$first + $strip * $pitch}] $foot $net]
             }
             set middle [expr {$first + ($nf / 2 + 0.5) * $pitch}]
             set pad [expr {$w + ($kind eq "nmos" ? 0.5 : 0.53)}]
@@ -112,12 +119,16 @@ proc rect {layer x1 y1 x2 y2} {
 
 # place the rows left to right and collect their terminals
 proc plan_rows {} {
-    global rows row_devices device_gap placed row_height row_width links row_kind row_taps
+    global rows row_devices device_gap placed row_height row_width links row_kind row_taps local_wells
     set links {}
+    set local_wells {}
     foreach row $rows {
+        set row_kind($row) [lindex [lsearch -inline -not -index 1 $row_devices($row) gap] 1]
         set x 0.0
         set height 0.0
         set row_taps($row) {}
+        set wells {}
+        set neighbour 0
         foreach spec $row_devices($row) {
             lassign $spec name kind w l nf nets
             set finger [expr {$kind in {nmos pmos} ? double($w) / $nf : $w}]
@@ -128,13 +139,34 @@ proc plan_rows {} {
                     lassign $terminal side tx ty net
                     lappend links [list $row $side [expr {$x + $tx}] $ty $net $name]
                 }
+                # PMOS devices in another row share a well with their PMOS neighbours,
+                # tied above them.
+                if {$kind eq "pmos" && $row_kind($row) ne "pmos"} {
+                    if {$neighbour} {
+                        lassign [lindex $wells end] from reach high gaps
+                        lset wells end [list $from [expr {$x + $width}] [expr {max($high, $tall)}] \
+                            [concat $gaps [expr {$x - $device_gap / 2.0}]]]
+                    } else {
+                        lappend wells [list $x [expr {$x + $width}] $tall {}]
+                    }
+                    set neighbour 1
+                    set tall [expr {$tall + 1.1}]
+                } else {
+                    set neighbour 0
+                }
                 set x [expr {$x + $width + $device_gap}]
-                set row_kind($row) $kind
                 lappend row_taps($row) [expr {$x - $device_gap / 2.0}]
             } else {
                 set x [expr {$x + $width}]
+                set neighbour 0
             }
             set height [expr {max($height, $tall)}]
+        }
+        foreach well $wells {
+            lassign $well from reach high gaps
+            lappend local_wells [list $row $from [expr {$reach - $from}] $high]
+            set tap [expr {[llength $gaps] ? [lindex $gaps 0] : $from + 0.5}]
+            lappend links [list $row above $tap [expr {$high + 0.55}] vdd tap]
         }
         set row_height($row) $height
         set row_width($row) $x
@@ -156,7 +188,15 @@ proc tap_links {row} {
 }
 
 proc draw_taps {} {
-    global rows row_kind row_base row_height row_width
+    global rows row_kind row_base row_height row_width local_wells
+    foreach well $local_wells {
+        lassign $well row x width tall
+        set top [expr {$row_base($row) + $tall}]
+        rect nwell $x $row_base($row) [expr {$x + $width}] [expr {$top + 1.1}]
+        rect nsd [expr {$x + 0.3}] [expr {$top + 0.3}] [expr {$x + $width - 0.3}] [expr {$top + 0.8}]
+        rect nsc [expr {$x + 0.4}] [expr {$top + 0.4}] [expr {$x + $width - 0.4}] [expr {$top + 0.7}]
+        rect metal1 [expr {$x + 0.3}] [expr {$top + 0.4}] [expr {$x + $width - 0.3}] [expr {$top + 0.7}]
+    }
     foreach row $rows {
         set y $row_base($row)
         set right [expr {$row_width($row) - 0.7}]
@@ -264,18 +304,34 @@ proc plan_tracks {} {
         }
         lappend channel_nets($channel) [list $net [expr {$low - 0.3}] [expr {$high + 0.3}]]
     }
+    # Signal nets take the even tracks nearest the row first, so that their
+    # straps stay short and no two of them lie side by side.
+    global critical_nets
     foreach channel [array names channel_nets] {
-        set ends {}
+        array unset used
         set tracks {}
-        foreach item [lsort -real -index 1 $channel_nets($channel)] {
+        set count 0
+        set items [lsort -real -index 1 $channel_nets($channel)]
+        set first [lmap item $items {expr {[lindex $item 0] in $critical_nets ? $item : [continue]}}]
+        set rest [lmap item $items {expr {[lindex $item 0] in $critical_nets ? [continue] : $item}}]
+        foreach item [concat $first $rest] {
             lassign $item net low high
             if {[lsearch $supplies $net] >= 0} { continue }
-            set index 0
-            while {$index < [llength $ends] && [lindex $ends $index] > $low - 0.6} { incr index }
-            if {$index == [llength $ends]} { lappend ends $high } else { lset ends $index $high }
+            set step [expr {$net in $critical_nets ? 2 : 1}]
+            for {set index 0} {1} {incr index $step} {
+                set clear 1
+                if {[info exists used($index)]} {
+                    foreach taken_span $used($index) {
+                        lassign $taken_span from to
+                        if {$low - 0.6 < $to && $from < $high + 0.6} { set clear 0; break }
+                    }
+                }
+                if {$clear} { break }
+            }
+            lappend used($index) [list $low $high]
             lappend tracks [list $net $index $low $high]
+            set count [expr {max($count, $index + 1)}]
         }
-        set count [llength $ends]
         foreach item $channel_nets($channel) {
             lassign $item net low high
             set place [lsearch $supplies $net]
@@ -372,8 +428,9 @@ proc draw_devices {} {
                 } elseif {$nf == 1} {
                     magic::gencell sg13g2::sg13_lv_$kind $name w $finger l $l nf 1 m 1 botc 0
                 } else {
-                    # Shorter source and drain vias keep their Metal2 clear of the joined gate bar.
-                    magic::gencell sg13g2::sg13_lv_$kind $name w $finger l $l nf $nf m 1 botc 0 conn_gates 1 viasrc 90 viadrn 90
+                    # Source and drain vias only at the foot of each strip, where the strap
+                    # leaves, keep Metal2 off the fingers and out of the drain to source coupling.
+                    magic::gencell sg13g2::sg13_lv_$kind $name w $finger l $l nf $nf m 1 botc 0 conn_gates 1 viasrc +15 viadrn +15
                 }
             }
             default {
@@ -491,6 +548,10 @@ proc build {cell ports} {
     plan_trunks
     plan_tracks
     set height [plan_heights]
+    global channel_tracks
+    foreach channel [lsort [array names channel_tracks]] {
+        puts "core: channel $channel, [llength $channel_tracks($channel)] tracks: [lsort -index 1 -integer $channel_tracks($channel)]"
+    }
     load $cell
     draw_devices
     draw_caps
@@ -649,36 +710,92 @@ proc centroid {row block first first_nets second second_nets} {
 }
 
 set dummies 0
+set rows {low_r low_n mid_p sig}
 
 # Rows from the bottom: resistors, NMOS, PMOS and the signal row. The
-# preamplifier's devices take the left end of each row and its capacitors lie
-# over the left end of the signal row, so that its bias nets stay clear of
-# the signal path on the right.
+# preamplifier's bias takes the left end of each row and its capacitors lie
+# over the left end of the signal row. The signal row holds the signal path
+# in clusters, stage 1 and stage 2 each with its loads, helpers and its own
+# well PMOS devices, so that every signal net stays in the two channels of
+# that row. Tails, bias and the offset loop's amplifier sit in the rows below
+# under the devices that they feed.
 set signal_x 112
 
-# resistors, the preamplifier's mirror degeneration side by side
+# preamplifier input, cascode and load, with the LPF tap and fast switch on vpre
+set segment_limit 12.0
+align sig $signal_x
+place_all sig xpre {
+    MS {pdin sn4 vsn}  MDI {pdin vss pd}  M1 {vx pdin vg1}  RG {vg1 vcg}
+    MB {vx sb vbp}  RB {vdd sb}  M1C {vpre vx vg2}  RG2 {vg2 vcg2}  RT {vdd vpre}
+}
+place_all sig xpost {
+    MSP {xf vpre fastb}  MSD {xf xf fast}
+}
+res sig xpost_RL_0 rhigh 0.5 5 {xpost/rl vpre}
+
+# stage 1, each half's load, sense resistor and correction device at its side
+set stage1_x [row_end sig]
+place_all sig xpost {
+    R11 {vdd op1}  RO1 {sop op1}  MC1 {op1 tc vos}
+}
+centroid sig xpost M11 {op1 t1 vpre} M12 {on1 t1 vlp}
+place_all sig xpost {
+    MC2 {on1 tc vor}  RO2 {son on1}  R12 {vdd on1}
+}
+set offset_x [row_end sig]
+centroid sig xpost MO1 {oa tos sop} MO2 {ob tos son}
+
+# stage 2 between its halves' loads, helpers and common-mode taps
+set stage2_x [row_end sig]
+place_all sig xpost {
+    R21 {vdd on2}  RC2 {vcm on2}  MH2 {on2 vdd vhp}
+}
+centroid sig xpost M21 {on2 t2 op1} M22 {op2 t2 on1}
+place_all sig xpost {
+    MH1 {op2 vdd vhp}  RC1 {vcm op2}  R22 {vdd op2}
+}
+set stage2_end [row_end sig]
+
+# resistors: the preamplifier's mirror degeneration, then the tails' and the
+# rest of the LPF under stage 1, the bias and level loop beyond
+set segment_limit 24.0
 place_all low_r xpre {
     RP0 {vdd sp0}  RP2 {vdd sp2}  RP3 {vdd sp3}
     RD {vdd vcg2}  RSR {vsr vss}
     R0 {sn0 vss}  RN3 {sn3 vss}  RS {sn4 vss}  RN5 {sn5 vss}
 }
-align low_r $signal_x
+align low_r [expr {$stage1_x - 40}]
+res_chain low_r xpost_RL rhigh 0.5 110 5 {xpost/rl xpost/vlp}
 place_all low_r xpost {
     RS {xr vlp}  RF {xf xr}
+}
+align low_r $offset_x
+place_all low_r xpost {
+    RO3 {osa oa}  RO4 {vof ob}  RO5 {vor orr}
+}
+align low_r $stage2_x
+place_all low_r xpost {
     RT1 {st1 sw1}  RT2 {st2 sw2}  RZ {vz vsv}
     RRP {vdd srp}  RRP2 {vdd srp2}  RR0 {sr0 vss}  RRN {srn swr}  RHN {shn vss}
     RPR {vpr vpf}  RDA {vm vref}  RDB {vref vss}  RDT {te vrt}  RLT {sl tl}
 }
 
-# NMOS: the preamplifier's servo and bias, then the post-amplifier's bias,
-# servo and level loop
+# NMOS: the preamplifier's servo and bias, the stage 1 tail and the offset
+# amplifier's tails under stage 1, the stage 2 tail under stage 2, then the
+# post-amplifier's bias and level loop
 place_all low_n xpre {
     MNDB {pdb vss pd}  MDS {vsn vss pd}  MDG {vcg vss pd}
     MN0 {vbp sn0 nbias}  MN5 {vcg2 sn5 vsn}  MN3 {dn3 sn3 vsn}  M1S {vsn dn3 vcg}
     M1R {vcg vsr vcg}
 }
-align low_n $signal_x
+align low_n [expr {$stage1_x - 30}]
 place_all low_n xpost {
+    MT1 {t1 st1 vtn}  MT1T {t1 sw1 vt1g}  MSW1 {sw1 vss pdb}
+    MCT {tc vss vtn}  MOT {tos vss vtn}  MON {orr vss vtn}
+}
+align low_n $stage2_x
+place_all low_n xpost {
+    MT2 {t2 st2 vtn}  MSW2 {sw2 vss pdb}
     MNDB {pdb vss pd}  MNFB {fastb vss fast}  MDT {vtn vss pd}  MPF {vpf vss pd}
     MLD {vt1g vss pd}  MRT {vref vrt pdb}
     MR0 {vrp sr0 nbias}  MHN {vhp shn nbias}  MRN {vtn srn vtn}  MSWR {swr vss pdb}
@@ -686,71 +803,45 @@ place_all low_n xpost {
 }
 centroid low_n xpost ME1 {ea1 te vcm} ME2 {vsv te vm}
 
-# PMOS: the preamplifier's bias mirror, then the input device's source, the
-# LPF switch and the stage 2 helpers under the devices that they drive
+# PMOS: the preamplifier's bias mirror, the hold leak ending under the
+# correction pair, the offset amplifier's loads and switches, then the
+# post-amplifier's bias
 place_all mid_p xpre {
     MPU {vbp vdd pdb}  MPDB {pdb vdd pd}
     MP0 {vbp sp0 vbp}  MP2 {vsn sp2 vbp}  MP3 {vcg sp3 vbp}
 }
-align mid_p $signal_x
-place mid_p xpre MB {vx sb vbp}
+lassign [extent pmos 0.15 120 1] leak_width
+align mid_p [expr {$stage1_x + 2 - $leak_width}]
+place mid_p xpost MOK {vos vor vss}
 place_all mid_p xpost {
-    MSP {xf vpre fastb}  MSD {xf xf fast}
+    MOS {vos vof fastb}  MOSD {vos vos fast}  MOU1 {vof vdd pdb}  MOC {oa ob fast}
 }
-align mid_p [expr {$signal_x + 70}]
+centroid mid_p xpost MOP1 {osa vdd oa} MOP2 {vof vdd oa}
 place_all mid_p xpost {
-    MH1 {op2 vdd vhp}  MH2 {on2 vdd vhp}  MPT {t2 vdd vsv}
+    MOU2 {osa vdd pdb}  MOR {vor vdd orr}  MOU3 {vor vdd pdb}
+}
+align mid_p $stage2_x
+place_all mid_p xpost {
+    MPT {t2 vdd vsv}  MHB {vhp vdd vhp}  MHU {vhp vdd pdb}
     MRP {vrp srp vrp}  MRP2 {vtn srp2 vrp}  MEP1 {ea1 vdd ea1}  MEP2 {vsv vdd ea1}
-    MHB {vhp vdd vhp}  MHU {vhp vdd pdb}  MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}
+    MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}
     MPS {vsv vpr pdb}  MPR {vpr vdd vpr}  MLH {sl vdd pd}
 }
 centroid mid_p xpost MLA {nla tl t2} MLB {vt1g tl vref}
 
-# stage 1 offset loop
-place_all low_r xpost {
-    RO1 {op1 sop}  RO2 {on1 son}  RO3 {osa oa}  RO4 {vof ob}  RO5 {vor orr}
-}
-place_all low_n xpost {
-    MO1 {oa tos sop}  MO2 {ob tos son}  MOT {tos vss vtn}
-    MC1 {op1 tc vos}  MC2 {on1 tc vor}  MCT {tc vss vtn}  MON {orr vss vtn}
-}
-place_all mid_p xpost {
-    MOP1 {osa vdd oa}  MOP2 {vof vdd oa}  MOR {vor vdd orr}
-    MOC {oa ob fast}  MOS {vos vof fastb}  MOSD {vos vos fast}
-    MOU1 {vof vdd pdb}  MOU2 {osa vdd pdb}  MOU3 {vor vdd pdb}
-    MOK {vos vor vss}
-}
-
-# signal path: input sink and device, cascode, stage 1 and its loads, stage 2
-# and its loads, then the tails; resistors folded to the height of the row
-set segment_limit 12.0
-align sig $signal_x
-place_all sig xpre {
-    MS {pdin sn4 vsn}  MDI {pdin vss pd}  M1 {vx pdin vg1}  RG {vcg vg1}
-    M1C {vpre vx vg2}  RG2 {vcg2 vg2}  RT {vpre vdd}  RB {vdd sb}
-}
-place sig xpost RL {vpre vlp}
-centroid sig xpost M11 {op1 t1 vpre} M12 {on1 t1 vlp}
-place_all sig xpost {
-    R11 {vdd op1}  R12 {vdd on1}
-}
-centroid sig xpost M21 {on2 t2 op1} M22 {op2 t2 on1}
-place_all sig xpost {
-    R21 {vdd on2}  R22 {vdd op2}  RC1 {vcm op2}  RC2 {vcm on2}
-    MT1 {t1 st1 vtn}  MT1T {t1 sw1 vt1g}  MSW1 {sw1 vss pdb}
-    MT2 {t2 st2 vtn}  MSW2 {sw2 vss pdb}
-}
-
-# MIM capacitors: the preamplifier's over the free left end of the signal row,
-# the LPF capacitor beside stage 1 and the stage 2 capacitors over stage 2
+# MIM capacitors: the preamplifier's over the free left end of the signal
+# row, the LPF and hold capacitors over stage 1 and the stage 2 capacitors
+# over stage 2
 foreach name {CBP CG CG2 CSN CSNK CGK} nets {{vdd vbp} {vcg vss} {vcg2 vss} {vsn vss} {vsn pdb} {vcg pdb}} {
     place sig xpre $name $nets
 }
+cap_align [expr {$stage1_x - 14}]
 place sig xpost CL {vlp vss}
-cap_align [expr {$signal_x + 62}]
+place sig xpost CO {vos vor}
+cap_align [expr {$stage2_x + 8}]
 place sig xpost CN1 {op1 op2}
 place sig xpost CN2 {on1 on2}
-foreach name {CLT CC CO} nets {{vt1g vss} {vdd vz} {vos vor}} { place sig xpost $name $nets }
+foreach name {CLT CC} nets {{vt1g vss} {vdd vz}} { place sig xpost $name $nets }
 
 # build the cell and write its GDS
 set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]

@@ -10,6 +10,8 @@ PAIRS = [
     ("xpost_M21", "xpost_M22"),
     ("xpost_ME1", "xpost_ME2"),
     ("xpost_MLA", "xpost_MLB"),
+    ("xpost_MO1", "xpost_MO2"),
+    ("xpost_MOP1", "xpost_MOP2"),
 ]
 TOLERANCE_UM = 0.01
 NAME_PROPERTY = 61
