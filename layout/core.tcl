@@ -45,18 +45,30 @@ proc align {row x} {
     set end [row_end $row]
     if {$x > $end} { gap $row [expr {$x - $end}] }
 }
-# a long resistor as equal segments in series, joined alternately at the bottom and the top
+# a long resistor as segments in series, joined alternately at the bottom and
+# the top; the last one takes what the 10 nm grid leaves over, and a mirrored
+# chain starts at its bottom end
+set mirror_chains 0
 proc res_chain {row name kind w l segments nets} {
+    global mirror_chains
     lassign $nets top bottom
     set upper $top
+    set piece [expr {floor($l * 100.0 / $segments) / 100.0}]
+    set chain {}
     for {set index 1} {$index <= $segments} {incr index} {
         set join [expr {$index == $segments ? $bottom : "${name}_$index"}]
+        set length [expr {$index == $segments ? round(($l - ($segments - 1) * $piece) * 100) / 100.0 : $piece}]
         if {$index % 2} {
-            res $row ${name}_$index $kind $w [expr {double($l) / $segments}] [list $upper $join]
+            lappend chain [list ${name}_$index $length [list $upper $join]]
         } else {
-            res $row ${name}_$index $kind $w [expr {double($l) / $segments}] [list $join $upper]
+            lappend chain [list ${name}_$index $length [list $join $upper]]
         }
         set upper $join
+    }
+    if {$mirror_chains} { set chain [lreverse $chain] }
+    foreach segment $chain {
+        lassign $segment instance length ends
+        res $row $instance $kind $w $length $ends
     }
 }
 
@@ -241,6 +253,16 @@ proc plan_caps {} {
 }
 
 # choose one Metal4 trunk a net that reaches more than one channel, clear of the others
+# added track length of a trunk at x
+proc trunk_cost {spans median x} {
+    set cost [expr {0.001 * abs($x - $median)}]
+    foreach span $spans {
+        lassign $span low high
+        set cost [expr {$cost + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+    }
+    return $cost
+}
+
 proc plan_trunks {} {
     global links trunk
     array set seen {}
@@ -248,12 +270,29 @@ proc plan_trunks {} {
         lassign $link row side x y net
         lappend seen($net) [list "$row.$side" $x]
     }
+    # Each trunk goes where it lengthens the net's tracks least, and between
+    # equal choices nearest most of its terminals.
     set wanted {}
     foreach net [array names seen] {
-        set channels [lsort -unique [lmap point $seen($net) {lindex $point 0}]]
-        if {[llength $channels] < 2} { continue }
+        array unset reach
+        foreach point $seen($net) {
+            lassign $point channel x
+            if {![info exists reach($channel)]} { set reach($channel) [list $x $x] }
+            lassign $reach($channel) low high
+            set reach($channel) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
+        if {[array size reach] < 2} { continue }
         set xs [lsort -real [lmap point $seen($net) {lindex $point 1}]]
-        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
+        set median [lindex $xs [expr {[llength $xs] / 2}]]
+        set spans [lmap channel [array names reach] {set reach($channel)}]
+        set best ""
+        foreach span $spans {
+            foreach x $span {
+                set cost [trunk_cost $spans $median $x]
+                if {$best eq "" || $cost < $best} { set best $cost; set at $x }
+            }
+        }
+        lappend wanted [list $net $at $spans $median]
     }
     set taken {}
     # keep trunks a Metal4 space clear of the capacitor drops, which are off the slot grid
@@ -271,11 +310,14 @@ proc plan_trunks {} {
     set first [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? $item : [continue]}}]
     set rest [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? [continue] : $item}}]
     foreach item [concat $first $rest] {
-        lassign $item net x
+        lassign $item net x spans median
         set home [expr {int(round(($x - 0.4) / 0.8))}]
-        for {set step 0} {1} {incr step} {
-            set slot [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            if {$slot >= 0 && [lsearch -integer $taken $slot] < 0} { break }
+        set best ""
+        for {set step 0} {$step < 120 || $best eq ""} {incr step} {
+            set candidate [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$candidate < 0 || [lsearch -integer $taken $candidate] >= 0} { continue }
+            set cost [trunk_cost $spans $median [expr {$candidate * 0.8 + 0.4}]]
+            if {$best eq "" || $cost < $best} { set best $cost; set slot $candidate }
         }
         lappend taken $slot
         if {$net in $critical_nets} { lappend taken [expr {$slot - 1}] [expr {$slot + 1}] }
@@ -305,7 +347,7 @@ proc plan_tracks {} {
         lappend channel_nets($channel) [list $net [expr {$low - 0.3}] [expr {$high + 0.3}]]
     }
     # Signal nets take the even tracks nearest the row first, so that their
-    # straps stay short and no two of them lie side by side.
+    # straps stay short, with the tracks beside them left empty.
     global critical_nets
     foreach channel [array names channel_nets] {
         array unset used
@@ -317,18 +359,21 @@ proc plan_tracks {} {
         foreach item [concat $first $rest] {
             lassign $item net low high
             if {[lsearch $supplies $net] >= 0} { continue }
-            set step [expr {$net in $critical_nets ? 2 : 1}]
-            for {set index 0} {1} {incr index $step} {
+            set critical [expr {$net in $critical_nets}]
+            for {set index 0} {1} {incr index [expr {$critical ? 2 : 1}]} {
                 set clear 1
-                if {[info exists used($index)]} {
-                    foreach taken_span $used($index) {
-                        lassign $taken_span from to
+                foreach near [list $index [expr {$index - 1}] [expr {$index + 1}]] {
+                    if {![info exists used($near)]} { continue }
+                    foreach taken_span $used($near) {
+                        lassign $taken_span from to signal
+                        if {$near != $index && !$signal} { continue }
                         if {$low - 0.6 < $to && $from < $high + 0.6} { set clear 0; break }
                     }
+                    if {!$clear} { break }
                 }
                 if {$clear} { break }
             }
-            lappend used($index) [list $low $high]
+            lappend used($index) [list $low $high $critical]
             lappend tracks [list $net $index $low $high]
             set count [expr {max($count, $index + 1)}]
         }
@@ -648,11 +693,13 @@ proc size_of {block name} {
     return [dict get $sizes $block $name]
 }
 
-# fewest equal segments under the limit whose length stays on the 10 nm grid
+# fewest segments under the limit, an odd number where both ends must lie in
+# different channels
+set odd_segments 0
 proc segment_count {l limit} {
-    set units [expr {int(round($l * 100))}]
+    global odd_segments
     set count [expr {int(ceil($l / $limit))}]
-    while {$units % $count} { incr count }
+    if {$odd_segments && $count % 2 == 0} { incr count }
     return $count
 }
 
@@ -721,8 +768,11 @@ set rows {low_r low_n mid_p sig}
 # under the devices that they feed.
 set signal_x 112
 
-# preamplifier input, cascode and load, with the LPF tap and fast switch on vpre
-set segment_limit 12.0
+# preamplifier input, cascode and load, with the LPF tap and fast switch on vpre;
+# the row is as tall as the stage 1 loads, and the longer resistors fold
+# into an odd number of segments to keep their ends in different channels
+set segment_limit 8.0
+set odd_segments 1
 align sig $signal_x
 place_all sig xpre {
     MS {pdin sn4 vsn}  MDI {pdin vss pd}  M1 {vx pdin vg1}  RG {vg1 vcg}
@@ -751,10 +801,13 @@ place_all sig xpost {
     R21 {vdd on2}  RC2 {vcm on2}  MH2 {on2 vdd vhp}
 }
 centroid sig xpost M21 {on2 t2 op1} M22 {op2 t2 on1}
+set mirror_chains 1
 place_all sig xpost {
     MH1 {op2 vdd vhp}  RC1 {vcm op2}  R22 {vdd op2}
 }
+set mirror_chains 0
 set stage2_end [row_end sig]
+set odd_segments 0
 
 # resistors: the preamplifier's mirror degeneration, then the tails' and the
 # rest of the LPF under stage 1, the bias and level loop beyond
