@@ -252,7 +252,6 @@ proc plan_caps {} {
     }
 }
 
-# choose one Metal4 trunk a net that reaches more than one channel, clear of the others
 # added track length of a trunk at x
 proc trunk_cost {spans median x} {
     set cost [expr {0.001 * abs($x - $median)}]
@@ -263,6 +262,7 @@ proc trunk_cost {spans median x} {
     return $cost
 }
 
+# choose one Metal4 trunk a net that reaches more than one channel, clear of the others
 proc plan_trunks {} {
     global links trunk
     array set seen {}
@@ -304,7 +304,7 @@ proc plan_trunks {} {
         }
     }
     # Give the signal nets their slots first, each with a free slot either side to
-    # keep its coupling low, then take the free slot nearest each median.
+    # keep its coupling low, then take the free slot that adds the least track.
     global critical_nets
     set wanted [lsort -real -index 1 $wanted]
     set first [lmap item $wanted {expr {[lindex $item 0] in $critical_nets ? $item : [continue]}}]
@@ -595,7 +595,7 @@ proc build {cell ports} {
     set height [plan_heights]
     global channel_tracks
     foreach channel [lsort [array names channel_tracks]] {
-        puts "core: channel $channel, [llength $channel_tracks($channel)] tracks: [lsort -index 1 -integer $channel_tracks($channel)]"
+        puts "core: channel $channel, [llength $channel_tracks($channel)] tracks"
     }
     load $cell
     draw_devices
@@ -806,11 +806,11 @@ place_all sig xpost {
     MH1 {op2 vdd vhp}  RC1 {vcm op2}  R22 {vdd op2}
 }
 set mirror_chains 0
-set stage2_end [row_end sig]
 set odd_segments 0
 
-# resistors: the preamplifier's mirror degeneration, then the tails' and the
-# rest of the LPF under stage 1, the bias and level loop beyond
+# resistors: the preamplifier's mirror degeneration, the rest of the LPF
+# under stage 1, the offset amplifier's loads, then the tails' degeneration,
+# the bias and the level loop
 set segment_limit 24.0
 place_all low_r xpre {
     RP0 {vdd sp0}  RP2 {vdd sp2}  RP3 {vdd sp3}
