@@ -794,6 +794,9 @@ place_all sig xpost {
 }
 set offset_x [row_end sig]
 centroid sig xpost MO1 {oa tos sop} MO2 {ob tos son}
+place_all sig xpost {
+    RO3 {osa oa}  RO4 {vof ob}  RO5 {vor orr}
+}
 
 # stage 2 between its halves' loads, helpers and common-mode taps
 set stage2_x [row_end sig]
@@ -809,8 +812,7 @@ set mirror_chains 0
 set odd_segments 0
 
 # resistors: the preamplifier's mirror degeneration, the rest of the LPF
-# under stage 1, the offset amplifier's loads, then the tails' degeneration,
-# the bias and the level loop
+# under stage 1, then the tails' degeneration, the bias and the level loop
 set segment_limit 24.0
 place_all low_r xpre {
     RP0 {vdd sp0}  RP2 {vdd sp2}  RP3 {vdd sp3}
@@ -821,10 +823,6 @@ align low_r [expr {$stage1_x - 40}]
 res_chain low_r xpost_RL rhigh 0.5 110 5 {xpost/rl xpost/vlp}
 place_all low_r xpost {
     RS {xr vlp}  RF {xf xr}
-}
-align low_r $offset_x
-place_all low_r xpost {
-    RO3 {osa oa}  RO4 {vof ob}  RO5 {vor orr}
 }
 align low_r $stage2_x
 place_all low_r xpost {
@@ -856,15 +854,14 @@ place_all low_n xpost {
 }
 centroid low_n xpost ME1 {ea1 te vcm} ME2 {vsv te vm}
 
-# PMOS: the preamplifier's bias mirror, the hold leak ending under the
-# correction pair, the offset amplifier's loads and switches, then the
-# post-amplifier's bias
+# PMOS: the preamplifier's bias mirror, the hold leak, the offset amplifier's
+# loads and switches under its pair, then the post-amplifier's bias
 place_all mid_p xpre {
     MPU {vbp vdd pdb}  MPDB {pdb vdd pd}
     MP0 {vbp sp0 vbp}  MP2 {vsn sp2 vbp}  MP3 {vcg sp3 vbp}
 }
 lassign [extent pmos 0.15 120 1] leak_width
-align mid_p [expr {$stage1_x + 2 - $leak_width}]
+align mid_p [expr {$offset_x - 12 - $leak_width}]
 place mid_p xpost MOK {vos vor vss}
 place_all mid_p xpost {
     MOS {vos vof fastb}  MOSD {vos vos fast}  MOU1 {vof vdd pdb}  MOC {oa ob fast}
