@@ -454,3 +454,38 @@ above saturation, although the burst there is clean. With ff devices at 1.08 V
 the input sink XMS keeps 35 mV at 90 uA of light. These three cases are listed
 in the open items and are not mended yet. The driver swing at ss_fast_passives
 is 203 mVpp against the 200 mVpp limit.
+
+Second drawn core
+-----------------
+
+The second layout places stage 1 and stage 2 each as a cluster on the signal row
+with their loads and helpers beside them, gives signal nets the tracks next to
+their row with free tracks beside them, and draws the offset loop's pairs
+common-centroid too. Extracted wire capacitance fell to 20.6 and 17.0 fF on op2
+and on2, 12.3 fF on vpre and 20.7 fF on pdin, but op1 and on1 kept 27.7 and 23.3
+fF, mostly coupling between the drain and source strips inside the multi-finger
+devices. With every extracted coupling capacitor removed the core reached
+0.605 GHz at tt, about its schematic figure, so the remaining loss is that
+capacitance. The core bench gives 0.485, 0.535 and 0.513 GHz at tt, ss_cold and
+ff_hot against 0.599, 0.700 and 0.616 GHz on the schematic, and with the
+extracted core in the channel the ss_cold burst loses 4 and 2 bits at 45 and
+65 uA (wake 94 and 65 ns), single bits after runs. tt and ff_hot stay clean
+(eye 0.84 and 0.83 UI). These layout failures were met on the way:
+
+1. Fingers under 1 um fail the generator's DRC where the Metal2 strap meets its
+   contacts, so the offset loop's switches and pull-ups were widened to 1 um,
+   with the loop switch MOS at 1 by 0.26 um to keep its on resistance. The leak
+   MOK (0.15 by 120 um) would need an 800 um gate at 1 um, so it is drawn at its
+   schematic size without the generator's gate contact, contacted halfway along.
+2. Two-segment resistor chains put both ends in the channel above the row, so the
+   signal row uses odd segment counts. Each extra segment adds an estimated 1.3 to
+   1.4% of end resistance to R21, R22, RC1 and RC2.
+3. Metal4 trunks placed at the median of their tracks stretched op1 into stage 2
+   and pushed op2 and on2 next to vdd. A trunk now goes where it adds the least
+   track.
+4. Vias at the foot of each strip only cut pdin from 35.7 to 21.4 fF.
+
+Bringing the channel onto the drawn core needs a circuit change for bandwidth
+at ss_cold, for example fewer, wider stage 1 fingers and less load on op1 and
+on1, or the schematic's wire estimates raised to the extracted figures and the
+post-amplifier sized again against them.

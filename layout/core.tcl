@@ -656,7 +656,7 @@ set sizes {
         MEP1 {pmos 4 1 1}       MEP2 {pmos 4 1 1}
         MTE  {nmos 5 0.5 1}
         CC   {cmim 20 20}       RZ   {rppd 1 15}
-        MPS  {pmos 1 0.13 1}    MPR  {pmos 1 5 1}
+        MPS  {pmos 1 0.13 1}    MPR  {pmos 1 4.5 1}
         RPR  {rhigh 0.5 450}    MPF  {nmos 1 0.13 1}
         RDA  {rhigh 0.5 89}     RDB  {rhigh 0.5 73.5}
         MLH  {pmos 4 0.13 2}    RLT  {rppd 1 54}

@@ -75,7 +75,7 @@ where the row asks for them.
 |---|---|---|---|
 | errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
 | errors, every corner and mismatch sample | 0 | 0 in all 36 runs | met |
-| eye width at the driver output | at least 0.55 UI | 0.82 to 0.92 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.60 to 0.82 UI at ss_cold | met |
+| eye width at the driver output | at least 0.55 UI | 0.82 to 0.92 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.66 to 0.83 UI at ss_cold | met |
 | driver swing, differential | at least 200 mVpp | 228 to 326 mVpp | met |
 | wake-up to the first correct bit | at most 50 ns | 6.8 to 13.4 ns at tt and ff_hot, 23.6 to 27.6 ns at ss_cold | met |
 | input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.43 uA rms | met |
@@ -92,13 +92,26 @@ where the row asks for them.
 | level loop phase margin (project row) | at least 45 degrees | 53 to 62 degrees over corners and samples | met |
 | offset loop phase margin (project row) | at least 45 degrees | 61 to 82 degrees | met |
 | offset left of a 9 mV stage 1 skew (project row) | at most 2.5 mV | 1.6 to 2.0 mV | met |
-| errors and eye with a 9 mV stage 1 offset, ss_cold (project rows) | 0, at least 0.55 UI | 0, 0.59 to 0.86 UI | met |
+| errors and eye with a 9 mV stage 1 offset, ss_cold (project rows) | 0, at least 0.55 UI | 0, 0.63 to 0.84 UI | met |
 | bias settling after pd falls (project row) | at most 10 ns | 7.9 to 8.8 ns | met |
 | vpre 10 ns after pd falls, fast high (project row) | within 2 mV | 0.7 mV at tt, 0.8 mV at ff_hot, 4.0 mV at ss_cold | open |
 | errors at 2.5 Gb/s, tt (stretch) | 0 | 0 | met |
 
-The self-test logic, the model, the drawn core and the datasheet are not built
-yet. Every open item, with its measured figure, is listed in `signoff/pending`.
+The core (preamplifier and post-amplifier) is drawn by `layout/core.tcl` as
+one Magic cell of 51489 um2 (316 by 163 um), with the stage 1, stage 2, servo,
+level-loop and offset-loop pairs common-centroid between dummies and a substrate
+guard ring. `signoff/core.toml` checks it with the kit's DRC deck, LVS against the
+schematics and a capacitance-only extraction, and holds one row on the extracted
+core alone (`core` testbench): a transimpedance from pdin to op2-on2 of 87.2,
+88.6 and 85.1 dBohm at tt, ss_cold and ff_hot, at least 80 dBohm. Its bandwidth,
+0.485 to 0.535 GHz extracted against 0.60 to 0.70 GHz on the schematic, misses
+the 0.6 GHz stretch row, and with the extracted core the ss_cold burst loses bits,
+so the channel's rows above still run the schematic core. `doc/core_layout.png`
+shows the layout.
+
+![core layout](doc/core_layout.png)
+
+The self-test logic, the model and the datasheet are not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
 
 ## Using it
 
@@ -110,7 +123,8 @@ failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
+| `make netlist` | netlists the xschem leaf cells into `build/xschem/` and draws the core into `build/layout/core.gds` |
+| `make check-layout` | checks that the core's matched pairs are common-centroid between dummies (part of `make test`) |
 | `make typ` | runs the two nominal bursts at typical (45 and 65 uA, no mismatch samples) and prints the sent and received segments with their figures |
 | `make test` | the test command: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest testbench and the burst at the crossings of the ranges, outside CI (`crossings/duiker_crossings.toml`) |
@@ -130,4 +144,6 @@ BENCH --corner tt` runs one testbench at one corner while you work.
 | `duiker/` | burst and noise measurements, PRBS patterns, and the burst light source generator |
 | `tests/` | pytest tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the core layout script (Magic Tcl) and the GDS step that adds the resistor layers Magic leaves out |
+| `scripts/` | the centroid check of the drawn core and the script that renders its PNG |
+| `doc/` | the design review table, the design notes and the core layout picture |
