@@ -489,3 +489,19 @@ Bringing the channel onto the drawn core needs a circuit change for bandwidth
 at ss_cold, for example fewer, wider stage 1 fingers and less load on op1 and
 on1, or the schematic's wire estimates raised to the extracted figures and the
 post-amplifier sized again against them.
+
+A third try at the drawn core in the channel
+--------------------------------------------
+
+With the second drawn core in the channel (a configuration in build/ that gives
+the core its layout key, not committed), the ss_cold burst at 45 uA lost 5 bits
+and acquired at 94 ns. The negative-Miller capacitors CN1 and CN2 from op1 to op2
+and on1 to on2 were then raised from 2.85 by 2.85 um to 3.6 by 3.6 um in the
+schematic and the layout together, to take back more of the wire load on op1 and
+on1. The same burst then lost 17 bits and never acquired (wake 128 ns), so the
+change was not kept. After these three attempts the channel's rows stay on the
+schematic core, and bringing in the drawn core is listed as open.
+
+The whole of CI (``.ci/run``) on a clean clone with an empty HOME took 13 min 46 s
+on 8 cores (72 min of CPU) and ended with SIGNOFF PASS for the core and SIGNOFF
+OPEN for the channel, every open item being on the list.
