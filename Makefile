@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: netlist
 
-netlist: $(NETLISTS) $(OFFSET_COPY) $(CORE_LVS) layout
+netlist: $(NETLISTS) $(OFFSET_COPY) $(CORE_LVS)
 
 # install the Python packages that the measurements and tests import
 deps: build/deps.stamp
@@ -72,7 +72,7 @@ test: pytest signoff check-layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist deps
+signoff: netlist layout deps
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 # the two nominal bursts at typical, with the sent and received segments

@@ -123,7 +123,8 @@ failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make netlist` | netlists the xschem leaf cells into `build/xschem/` and draws the core into `build/layout/core.gds` |
+| `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
+| `make layout` | draws the core into `build/layout/core.gds` (part of `make test`) |
 | `make check-layout` | checks that the core's matched pairs are common-centroid between dummies (part of `make test`) |
 | `make typ` | runs the two nominal bursts at typical (45 and 65 uA, no mismatch samples) and prints the sent and received segments with their figures |
 | `make test` | the test command: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
