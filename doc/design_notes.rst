@@ -204,7 +204,9 @@ with a spread of about 0.05 UI, so the eye there is about 0.9 UI wide. At dp-dn
 they lie 0.19 UI apart with a spread of 0.3 UI, and dp and dn have means of 0.42
 and 0.65 V, so the two chains run at different duty cycles. Each chain compares
 one output with its own inverter threshold, so the edges of the two chains do
-not move together.
+not move together. The figures are from the schematic: ``signoff sim
+signoff/duiker.toml burst --corner ss_cold --samples 5``, and the deck of sample
+4 run again in ngspice with those nodes saved.
 
 Stage 1 offset of 9 mV
 ----------------------
@@ -216,7 +218,10 @@ burst widens the input device on vpre in a copy of the post-amplifier netlist by
 input with the stage 1 gain of 2.79 at ss_cold. The burst at ss_cold then gave
 3 to 18 errors. At op2-on2 the rising and falling crossings moved 0.22 UI apart
 and the eye there stayed about 0.7 UI wide, but the decision chains dropped every
-second edge of the narrowed pulses.
+second edge of the narrowed pulses. These are schematic runs of ``signoff sim
+signoff/duiker.toml burst_offset --corner ss_cold --samples 0 --at
+offset_scale=1.0954,0.9128``, with op2 and on2 saved in a second run of the deck.
+The offset at DC came from an operating point of the same copy in ngspice.
 
 With the differential decision stage alone the +9 mV case still gave 18 errors.
 Lone ones at op2-on2 reached only +282 to +314 mV against -500 mV for lone
@@ -237,14 +242,17 @@ balance of the first stage 111 mV off vm, so the first inverter, its series
 devices, the mirrors and the vm replica now use fingers as wide as the legs. The
 balance is then within 1 to 8 mV of vm at the first stage output. A failed
 operating point vector is lost once a transient runs, so the decision testbench
-prints its operating point figures straight after ``op``.
+prints its operating point figures straight after ``op``. The figures are from
+the schematic decision testbench (``signoff sim signoff/duiker.toml decision``)
+at tt, ss_cold and ff_hot.
 
 Stage 1 offset loop
 -------------------
 
 The offset loop senses the filtered op1 - on1 with an OTA and stores its output on
 a 55 fF hold capacitor while fast is high. These versions failed on the way, in
-the ss_cold offset burst or the postamp testbench:
+schematic runs of the ss_cold offset burst (``burst_offset``) or the postamp
+testbench:
 
 1. A separate reference for the correction pair left 4.4 mV at op1 in slow mode
    and 13.5 mV in fast mode with no offset applied, from the OTA's unequal drain
@@ -303,7 +311,9 @@ the wake transient (vpre_wake_ns 8.4 to 13.0 ns). On the schematic with the old
 decision stage this cost the ss_cold nominal eye 0.14 UI (0.660 to 0.521 UI). The
 charge dummy MSD at 0.8 um recovered 0.07 UI of it. With the offset loop, the new
 decision stage and the longer wake window the ss_cold eye is 0.60 UI or more in
-every sample.
+every sample. The eyes are schematic runs of ``signoff sim signoff/duiker.toml
+burst --corner ss_cold``, and vpre_wake_ns is from the schematic preamp testbench
+at tt.
 
 First drawn core
 ----------------

@@ -65,8 +65,9 @@ first payload bits are lost.
 ## Results
 
 Every figure below comes from the schematic (leaf cells as xschem netlists with
-estimated wire loads; the channel does not simulate the drawn core yet), simulated by `signoff run
-signoff/duiker.toml` through `make test`. The corners are tt (1.2 V, 27 C), ss_cold
+estimated wire loads; the channel does not simulate the drawn core yet), from the
+`signoff run signoff/duiker.toml` that `.ci/run` made on a clean clone of commit
+5418c1f (its `build/signoff/duiker/spec/table.md`). The corners are tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives),
 for 45 and 65 uA average light, with 5 fixed-seed mismatch samples at each corner
 where the row asks for them.
@@ -75,22 +76,22 @@ where the row asks for them.
 |---|---|---|---|
 | errors over the 160-bit segment at 2 Gb/s, tt | 0 | 0 at 45 and 65 uA | met |
 | errors, every corner and mismatch sample | 0 | 0 in all 36 runs | met |
-| eye width at the driver output | at least 0.55 UI | 0.82 to 0.92 UI at tt, 0.75 to 0.89 UI at ff_hot, 0.66 to 0.83 UI at ss_cold | met |
+| eye width at the driver output | at least 0.55 UI | 0.66 to 0.92 UI, the narrowest at ss_cold | met |
 | driver swing, differential | at least 200 mVpp | 228 to 326 mVpp | met |
-| wake-up to the first correct bit | at most 50 ns | 6.8 to 13.4 ns at tt and ff_hot, 23.6 to 27.6 ns at ss_cold | met |
+| wake-up to the first correct bit | at most 50 ns | 6.8 to 27.6 ns, the longest at ss_cold | met |
 | input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.43 uA rms | met |
 | active power at tt | at most 17 mW | 11.6 mW | met |
 | power-down current, ff_hot | at most 10 uA | 3.1 uA | met |
-| servo phase margin | at least 45 degrees | 62 to 75 degrees over corners and samples | met |
+| servo phase margin | at least 45 degrees | 67 to 70 degrees | met |
 | errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
-| headroom of tails, sink, bleed, helpers, cascode, input pairs and offset loop (project row) | at least 50 mV | 59 mV (ff_hot, 20 uA) | met |
+| headroom of tails, sink, bleed, helpers, cascode, input pairs and offset loop (project row) | at least 50 mV | 58.6 mV (ff_hot, 20 uA) | met |
 | stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
-| LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.6 to 3.8 ns, slow 56 to 132 ns | met |
-| stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 61 mV (ss_cold) | met |
+| LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.64 to 3.82 ns, slow 56 to 132 ns | met |
+| stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 64 mV (ss_cold) | met |
 | servo trim current (project row) | at least 50 uA | 99 to 214 uA over corners and samples | met |
 | trim gate at the end of power-down (project row) | within 50 mV of its operating value | -41 to +42 mV | met |
-| level loop phase margin (project row) | at least 45 degrees | 53 to 62 degrees over corners and samples | met |
-| offset loop phase margin (project row) | at least 45 degrees | 61 to 82 degrees | met |
+| level loop phase margin (project row) | at least 45 degrees | 54 to 61 degrees | met |
+| offset loop phase margin (project row) | at least 45 degrees | 62 to 82 degrees | met |
 | offset left of a 9 mV stage 1 skew (project row) | at most 2.5 mV | 1.6 to 2.0 mV | met |
 | errors and eye with a 9 mV stage 1 offset, ss_cold (project rows) | 0, at least 0.55 UI | 0, 0.63 to 0.84 UI | met |
 | bias settling after pd falls (project row) | at most 10 ns | 7.9 to 8.8 ns | met |
@@ -102,11 +103,14 @@ one Magic cell of 51489 um2 (316 by 163 um), with the stage 1, stage 2, servo,
 level-loop and offset-loop pairs common-centroid between dummies and a substrate
 guard ring. `signoff/core.toml` checks it with the kit's DRC deck, LVS against the
 schematics and a capacitance-only extraction, and holds one row on the extracted
-core alone (`core` testbench): a transimpedance from pdin to op2-on2 of 87.2,
-88.6 and 85.1 dBohm at tt, ss_cold and ff_hot, at least 80 dBohm. Its bandwidth,
-0.485 to 0.535 GHz extracted against 0.60 to 0.70 GHz on the schematic, misses
-the 0.6 GHz stretch row, and with the extracted core the ss_cold burst loses bits,
-so the channel's rows above still run the schematic core. `doc/core_layout.png`
+core alone (`core` testbench). In the `signoff run signoff/core.toml` of the
+same CI run the extracted core gave a transimpedance from pdin to op2-on2 of
+87.2, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at least 80 dBohm), and a
+bandwidth of 0.485, 0.535 and 0.513 GHz, which misses the 0.6 GHz stretch row.
+The same deck on the schematic netlists gave 0.599, 0.700 and 0.616 GHz. With
+the extracted core in the channel (a configuration outside `signoff/`, not
+committed) the ss_cold burst loses bits, so the channel's rows above still run the
+schematic core (see the design notes). `doc/core_layout.png`
 shows the layout.
 
 ![core layout](doc/core_layout.png)
