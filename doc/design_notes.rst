@@ -531,7 +531,7 @@ vector, the deck lists both from the top bit down, and the model's delay is
 
 In the first channel run at tt, which ran a simplified stand-in checker that
 samples on the rising clock edge alone, rxd followed tdata by 0.74 to 0.83 ns,
-so its edges fell 50 to 100 ps before the next rising clock edge. That run was
+so its edges fell 48 to 143 ps before the next rising clock edge. That run was
 still free of errors. The logic of ``logic/duiker_bist.sv`` samples on both
 edges and keeps the better count, and the falling edge then sits near the middle
 of each bit. The `selftest` runs of commit 934dad0 with that logic gave 0 errors

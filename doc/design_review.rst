@@ -48,7 +48,8 @@ Findings on the plan
      - serious
      - The checker samples on both edges and keeps the edge that alternates cleanly
        on the preamble, then locks and arms.
-     - self-test logic bench and ``selftest`` rows (not built yet)
+     - ``logic`` bench, channel delay swept from 0.3 to 2.5 cycles in steps of
+       0.05 cycle; ``selftest`` at tt, ss_cold and ff_hot
    * - R5
      - The self-test transient, not the burst, is the longest run, and CI had no
        margin on its 30-minute aim.
@@ -76,7 +77,8 @@ Findings on the plan
      - minor
      - The logic is held in reset while pd is high, and tm rising retriggers the
        wake one-shot.
-     - ``wake`` testbench (retrigger); self-test runs at ss_cold (not built yet)
+     - ``wake`` testbench (retrigger); ``logic`` bench case with pd rising in
+       mid-test; ``selftest_tm_awake`` and ``selftest_pd_late`` rows at ss_cold
    * - R9
      - A 2 kohm R_T with 55 to 70 fF on vpre gave 1.0 to 1.25 GHz.
      - minor
@@ -115,7 +117,8 @@ Cases found later
      - The test must end with done high, a count of 255 and pass low when no edge
        alternates or the checker has not armed by a fixed bit, and the all-zero
        register is rejected.
-     - logic bench cases stuck low, stuck high and never arming (not built yet)
+     - ``logic`` bench cases with rxd stuck low, stuck high, an inverted payload
+       and a random payload, each ending with a count of 255 and pass low
    * - S2
      - A burst whose preamble starts after the one-shot has ended is acquired only
        by the slow tau, so about 60 payload bits are lost.
@@ -130,7 +133,8 @@ Cases found later
      - serious
      - Check PRBS-9 on both edges in parallel and report the lower count, with a
        channel model that shifts edges with the pattern.
-     - logic bench with a fine delay sweep (not built yet)
+     - ``logic`` bench, fine delay sweep with and without edges shifted 0.3
+       cycle after long runs
    * - S4
      - Offset shifts rising and falling crossings in opposite directions, so a
        3-sigma stage 1 offset of 15 mV costs about 0.17 UI, not 0.08 UI.
