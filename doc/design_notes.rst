@@ -537,3 +537,28 @@ edges and keeps the better count, and the falling edge then sits near the middle
 of each bit. The `selftest` runs of commit 934dad0 with that logic gave 0 errors
 and pass at tt, ss_cold and ff_hot, and at tt and ss_cold with tm rising 95 ns
 after pd falls and with pd falling 35 ns late.
+
+Model block runs
+----------------
+
+The first block runs of the model (``benches/model_blocks.sp``) failed in three
+ways, each found in a schematic run of ``signoff sim signoff/duiker.toml model``.
+
+1. After an operating point and two AC sweeps, ngspice numbered the noise
+   analysis's plots noise3 and noise4, so ``setplot noise1`` found no spectrum,
+   and a ``print`` that mixed a ``.csparam`` value with operating point vectors
+   wrote each name with its plot in front (``op1.m11_gm``), which the model could
+   not read. The deck now takes the plot before the integrated one with
+   ``setplot previous`` and copies the ``.csparam`` value into the operating
+   point's plot before it prints.
+2. The stage 2 limiting level is fitted to the curve of op2 - on2 against
+   op1 - on1 while the light ramps. With the light ramped 50 uA either side of the
+   average, R_T at twice its width (the planted fault) no longer drove stage 2
+   far enough, and the fitted level rose from 573 to 644 mV at ss_cold. The ramp
+   now reaches 100 uA above the average, and the fitted level stays within
+   1.5 mV with either transimpedance at ff_hot (515 and 514 mV).
+3. With the Pelgrom offset of the stage 1 pair taken at its full three standard
+   deviations, the modelled BER at 20 uA peak to peak at tt was 0.93 (Q of
+   -1.5). The model now takes the share of a stage 1 skew that the offset loop
+   leaves (0.17 at tt, from two skewed operating points with the loop open and
+   closed), and Q at 20 uA is 9.7 (BER 1.4e-22).

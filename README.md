@@ -136,7 +136,74 @@ commit 934dad0, on the schematic. The tm and pd cases at ss_cold are project row
 (`selftest_tm_awake`, `selftest_pd_late`), and each run takes 5 to 6.5 minutes of
 CPU.
 
-The model and the datasheet are not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
+### Model
+
+`duiker/model.py` predicts the eye height at the post-amplifier output
+(op2 - on2) and the BER against the input amplitude, and the `model` testbench
+runs it at every corner. Its block deck (`benches/model_blocks.sp`) measures the
+blocks on the schematic at the corner under test: the preamplifier's
+transimpedance and bandwidth, the gain and bandwidth of each post-amplifier
+stage, stage 2's limiting level from a light ramp, the slow and fast LPF time
+constants, the length of the fast window from the wake block, the input-referred
+noise from `.noise` (1 MHz to 1.5 GHz), and the share of a stage 1 skew that the
+offset loop leaves. Each block becomes a single pole at its 3 dB frequency, the
+LPF a first-order high-pass and stage 2 a limiter L tanh(A2 x / L) ahead of its
+pole. The model superposes the pulse response over the burst testbench's pattern
+(100 bits of 1010, then the 160-bit PRBS-9 segment, 50 uA peak to peak around
+55 uA). The eye height is the lowest sampled one less the highest sampled zero
+over the segment, at the sampling delay (the same for every bit) that gives the
+largest height. The BER is Gaussian noise against the half-opening of the eye
+without limiting, less three standard deviations of the offset, all referred to
+the input. The curve from 10 to 60 uA peak to peak is written to
+`model_ber.txt` in the run folder. At tt the testbench also runs one transistor
+burst of the whole channel (`benches/model_burst.sp`, the burst stimulus at
+55 uA), takes the eye at op2 - on2 by the same rule and prints the difference.
+
+You should read the BER with its limits in mind. The random offset is an
+estimate, the Pelgrom spread of the stage 1 and stage 2 input pairs from their
+drawn sizes and the kit's mismatch parameters, without the load resistors. The
+offset loop counts only by the share of a skew that it leaves at its operating
+point. The servo, the level loop, the decision stage, the driver, supply noise,
+stage 1's compression and the preamplifier's wake-up are left out, and the fast
+window counts only by what it leaves of the step of the average light.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preamplifier transimpedance (dBohm) and bandwidth (GHz) | 63.5, 1.11 | 64.3, 1.11 | 62.6, 1.14 |
+| stage 1 gain from vpre and bandwidth (GHz) | 2.59, 2.96 | 2.49, 2.63 | 2.51, 3.45 |
+| stage 2 gain and bandwidth (GHz) | 6.01, 1.12 | 6.61, 1.30 | 5.32, 1.02 |
+| stage 2 limiting level, differential (mV) | 553 | 573 | 515 |
+| LPF time constant, slow and fast (ns) | 90.2, 3.14 | 132.2, 3.83 | 55.7, 2.64 |
+| fast window (ns) | 32.7 | 34.4 | 32.5 |
+| input-referred noise (uA rms) | 0.383 | 0.358 | 0.431 |
+| share of a stage 1 skew left by the offset loop | 0.167 | 0.145 | 0.202 |
+| offset, one standard deviation at the stage 1 input, estimate (mV) | 1.28 | 1.26 | 1.43 |
+| modelled eye height at op2 - on2 (mV) | 618 | 736 | 474 |
+| modelled Q and BER at 20 uA peak to peak | 9.71, 1.4e-22 | 12.5, 4.6e-36 | 6.32, 1.3e-10 |
+| modelled Q and BER at 50 uA peak to peak | 34.4, 1.9e-259 | 40.9, below 1e-300 | 26.9, 1.4e-159 |
+| eye height at op2 - on2, transistor burst (mV) | 657 | not run | not run |
+
+The block figures come from the schematic, the eye heights, Q and BER from the
+model, and the transistor eye from a schematic burst of the whole channel. All of
+them come from `signoff sim signoff/duiker.toml model --corner C` at commit
+eecac0a. The run takes about 40 s of CPU at ss_cold and ff_hot and 2 min 43 s at
+tt with the transistor burst.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| model against transistors, eye height at tt (`model_agreement`) | at most 15% | 5.9% (618 against 657 mV) | met |
+| modelled BER at 20 uA peak to peak at tt (`ber_20ua`, stretch) | below 1e-12 | 1.4e-22 | met |
+| modelled eye height at every corner (`model_eye`, project row) | at least 350 mV | 474 to 736 mV | met |
+
+The modelled BER at 20 uA peak to peak is 1.3e-10 at ff_hot, above 1e-12, but
+the stretch row holds it at tt only. The limit of `model_eye` is about three
+quarters of its lowest figure (474 mV at ff_hot), so a loss of a quarter of the
+eye at any corner fails it. The planted circuit fault `rt_double_width` draws
+R_T in the preamplifier 2 um wide instead of 1 um. Through the same command at
+ff_hot on the patched netlist, the preamplifier's transimpedance fell to
+56.6 dBohm and the modelled eye to 271 mV, which fails the row.
+
+The datasheet is not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
 
 ## Using it
 
@@ -168,7 +235,7 @@ BENCH --corner tt` runs one testbench at one corner while you work.
 | `xschem/` | leaf cells: bias, preamp, postamp, wake, decision, driver, injector |
 | `spice/` | the core (preamp and postamp) and the channel `duiker_rx`, in SPICE above the leaf cells |
 | `benches/` | ngspice testbenches, one per figure or block |
-| `duiker/` | burst and noise measurements, PRBS patterns, and the burst light source generator |
+| `duiker/` | burst and noise measurements, the eye height and BER model, PRBS patterns, and the burst light source generator |
 | `tests/` | pytest tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `layout/` | the core layout script (Magic Tcl) and the GDS step that adds the resistor layers Magic leaves out |
