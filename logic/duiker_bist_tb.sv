@@ -187,6 +187,13 @@ module duiker_bist_tb;
             channel.flip_payload_bit(FIRST_COUNTED + 2 * flip_index);
         run_case("255 flips", 255, 1'b0);
 
+        // The last flip carries through seven counter bits, the longest
+        // settling, at the longest channel delay.
+        set_channel(2.5, 0.3, channel.NORMAL);
+        for (int flip_index = 0; flip_index < 128; flip_index++)
+            channel.flip_payload_bit(LAST_COUNTED - 2 * flip_index);
+        run_case("128 flips ending on the last counted bit", 128, 1'b0);
+
         set_channel(0.9, 0.0, channel.NORMAL);
         for (int flip_index = 0; flip_index < 300; flip_index++)
             channel.flip_payload_bit(100 + flip_index);
