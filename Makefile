@@ -73,7 +73,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff typ crossings datasheet logic-build logic-bench
+.PHONY: test pytest signoff typ crossings datasheet logic-build logic-bench flow
 
 # the project's test command
 test: pytest signoff check-layout
@@ -124,3 +124,7 @@ $(LOGIC_BENCH): $(LOGIC_SOURCES)
 
 logic-bench: $(LOGIC_BENCH)
 	vvp -n $(LOGIC_BENCH)
+
+# self-test logic through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
