@@ -38,9 +38,9 @@ export DUIKER_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN = 0.15
 
-# Hold repair without the delay cells, which are about four times slower at
-# the slow corner than at the fast one and turn a fast-corner hold fix into a
-# slow-corner setup miss.
+# Keep the delay cells out of hold repair. Each adds 0.15 to 0.32 ns at the
+# fast corner but 0.33 to 0.71 ns at the slow one, so a small hold fix with
+# them takes most of the slow cycle, where buffers come in smaller steps.
 export DONT_USE_CELLS += sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 
 # filler without decap cells, which break rule M1.b
