@@ -537,3 +537,45 @@ edges and keeps the better count, and the falling edge then sits near the middle
 of each bit. The `selftest` runs of commit 934dad0 with that logic gave 0 errors
 and pass at tt, ss_cold and ff_hot, and at tt and ss_cold with tm rising 95 ns
 after pd falls and with pd falling 35 ns late.
+
+Self-test logic at 1 GHz in the flow
+------------------------------------
+
+The first run of the OpenROAD flow on the self-test logic of commit 03f9092
+missed the 1 ns cycle by 0.98 ns of setup slack at the slow corner, routed and
+timed with one corner loaded (the constraints then had 50 ps of setup
+uncertainty). At 1.08 V and 125 C the kit's flip-flop takes about 0.33 ns from
+clock to output and 0.21 ns of setup, and the 5% derate on a clock tree of 0.55
+to 0.6 ns latency costs about 0.04 ns more, so a path has room for about two
+gates. The checkers' lock and arm decisions took five gates and more. The sample
+of the falling-edge flip-flop was retimed to the rising edge through half a
+cycle, which left nothing after its clock-to-output and setup times, and one
+reset net released about 110 registers through three levels of buffers, because
+the cells' fanout limit is 8 (recovery slack -0.16 and -0.12 ns).
+
+The logic was rewritten so that no register takes more than two gates from the
+registers before it, and every case of the logic bench kept its result:
+
+1. A latch open while clk is high takes the falling-edge sample, so the
+   registers after it get a whole cycle.
+2. Each bit's toggle, miss and pair of ones are registered from the sample
+   before it. The run of toggles is counted by a 16-bit Johnson counter, the
+   expected state waits at the lock state while unlocked, and state matches
+   are registered in three steps that look three states ahead.
+3. The error counter carries from bit to bit through registers (nine bits, so
+   it needs no saturation), and the lower count is compared in registered
+   steps. The result is taken at payload bit 42 of the second lap instead of
+   bit 38 to leave time for that, so done rises 624 cycles after pd falls
+   instead of 617. A logic bench case with 128 flips, the last one on the last
+   counted bit at the longest channel delay, covers the longest settling.
+4. Each copy of the reset releases at most eight registers, and registers that
+   would drive more than eight others are copied.
+
+Two further traps were met. Synthesis merged a register into an equal copy
+that carried the keep attribute, so both copies need it. The flow's hold repair
+inserted no buffer (RSZ-0064) while it was allowed to use the kit's delay cells.
+Allowed to break setup, it put delay cells on shift-register paths, which add
+0.33 to 0.71 ns at the slow corner, and setup fell to -0.23 ns. With the delay
+cells in ``DONT_USE_CELLS`` the repair after the tree inserts buffers instead.
+The ``flow`` bench then gave 0 violations and a worst slack of +0.137 ns (see
+the README for the run).

@@ -69,7 +69,8 @@ Findings on the plan
      - minor
      - The predicted bit is registered a cycle early, the generator counts the
        window, and the error counter is split 4 plus 4.
-     - ``flow_slack`` (not built yet)
+     - ``flow`` bench (``flow_slack``); the logic is pipelined further, see
+       the design notes
    * - R8
      - With tm raised while awake, the injector's step was tracked only by the slow
        tau, and a late pd fall let fast mode run into the pattern.

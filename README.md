@@ -62,6 +62,46 @@ preamble must start within 5 ns of pd falling. A preamble that starts after the
 wake one-shot has ended is acquired only by the slow time constant, and the
 first payload bits are lost.
 
+### Self-test logic
+
+The self-test logic `duiker_bist` (`logic/duiker_bist.sv`) sends a pattern into
+the injector, checks what comes back on rxd and reports the error count. rxd has
+no fixed phase to clk, so the logic samples it on both clock edges, and two
+checkers, one for each edge, count errors in parallel. The lower of the two
+counts is reported, which is the count of the edge that sits in the middle of
+the bit.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 1 GHz tester clock, one bit per cycle |
+| pd | in | 1 | power-down, holds the logic in reset while high |
+| tm | in | 1 | test mode, holds the logic in reset while low |
+| rxd | in | 1 | recovered data from the channel, sampled on both edges of clk |
+| tdata | out | 1 | injector pattern bit |
+| count | out | 8 | errors of the better edge over the window, 255 for 255 or more and when the test ends without arming |
+| done | out | 1 | high once count and pass hold the result |
+| pass | out | 1 | high when the result is zero errors |
+
+A test runs as follows. Payload bits are numbered from the first PRBS bit, and
+the cycle counts are those of the logic bench (`make logic-bench`), counted from
+pd falling with tm high.
+
+| Step | What happens |
+|---|---|
+| Reset | pd high or tm low clears tdata, count, done and pass at once. The reset is released on the third rising edge of clk after both are inactive. |
+| Preamble | tdata sends 64 bits of 1010, starting with a one. |
+| Payload | tdata sends PRBS-9 (x^9 + x^5 + 1) from the all-ones state, lap after lap of 511 bits. |
+| Lock | A checker locks on a pair of ones that follows at least 32 toggles in a row. On a clean channel this is payload bits 0 and 1. A pair of zeros never locks, so rxd stuck low cannot pass. |
+| Arm | The checker predicts the next 16 bits (payload bits 2 to 17). A miss unlocks it, and 16 correct bits arm it. |
+| Count | An armed checker counts misses over the 511 bits from payload bit 18 to bit 528. |
+| Deadline | If neither checker has armed when the generator sends payload bit 32 of its first lap, done rises with count 255 and pass low, 103 cycles after pd falls. This is how rxd stuck at either level, an inverted payload and noise end. |
+| Result | When the generator sends payload bit 42 of its second lap, done rises with the lower count in count, and pass is high if that count is zero. This is 624 cycles after pd falls. |
+
+Every register of the logic takes at most two gates of logic from the
+registers before it, so that it meets the 1 ns cycle at the kit's slow corner
+(see Flow). The falling-edge sample is held by a latch that is open while clk is
+high, so the registers after it get a whole cycle.
+
 ## Results
 
 Every figure below comes from the schematic (leaf cells as xschem netlists with
@@ -138,6 +178,56 @@ CPU.
 
 The model and the datasheet are not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
 
+## Flow
+
+The self-test logic goes through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2). `make flow` runs
+`flow/run_flow.py`, which empties `build/flow`, runs the flow's stages from
+synthesis to the filled GDS there, times the routed layout in OpenSTA with one
+Liberty corner loaded at a time, and runs the kit's KLayout DRC on
+`6_final.gds`. It prints two figures: `violations`, the sum of the detailed
+router's DRC violations, the nets that break the antenna rule and the KLayout
+DRC markers, and `worst_slack_ns`, the worst setup or hold slack over both
+corners. The `flow` bench of `signoff/duiker.toml` runs the same command. Set
+`NUM_CORES` to change the two cores that it uses. A run takes about 5 minutes on
+2 cores, half of it in the KLayout DRC.
+
+| Setting | Value |
+|---|---|
+| Clock | 1 ns on clk, 30 ps setup uncertainty for the tester's jitter, none on hold |
+| Corners | `CORNERS = slow fast`, with the kit's sg13g2_stdcell Liberty at 1.08 V and 125 C, and at 1.32 V and -40 C |
+| Derate | the specification's 5%, early and late, on cells and wires (`set_timing_derate`) |
+| Outputs | 0.3 ns output delay on tdata, count, done and pass, so tdata settles within 0.7 ns of its edge |
+| rxd | at most 0.5 ns from the port to both samplers (`set_max_delay`), no hold check, because rxd has no fixed phase to clk |
+| pd, tm | at most 1 ns to the reset registers, no hold check, because they only assert the reset at once |
+| Port budgets | counted from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`), read again after the tree (`SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL`) |
+| Clock tree | `CTS_CLUSTER_SIZE = 8` for the Liberty fanout limit of 8, `CTS_BUF_DISTANCE = 100` |
+| Repair | `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` of 0.15 ns, delay cells kept out of hold repair |
+| Routing | tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Fill | `FILL_CELLS` of sg13g2_fill_1 and sg13g2_fill_2, without decap cells, and metal fill (`USE_FILL`) |
+| Floorplan | `CORE_UTILIZATION = 40` with `CORE_MARGIN = 21` for the power ring |
+| Seed | `OR_SEED = 1821` |
+
+The `flow` bench (`signoff sim signoff/duiker.toml flow --corner tt`) at commit
+0d8802f gave these figures on a clean build, from the routed layout and the flow's
+own RC extraction (`6_final.spef`).
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| worst setup slack | 0.152 ns | 0.375 ns |
+| worst hold slack | 0.326 ns | 0.137 ns |
+
+It found 0 violations (0 routing DRC, 0 antenna, 0 KLayout DRC), so it printed
+`violations = 0` and `worst_slack_ns = 0.137`. The layout holds 877 cells
+(295 flip-flops and one latch, fill cells aside) with 21499 um2 of cell area in
+a die of 249 by 249 um.
+
+What is not run: the KLayout DRC leaves out the density rules, which judge a
+whole die and fail on this block alone (M1.j to M5.j, AFil.g and GFil.g), and the
+deck's extra rules (`--no_density --disable_extra_rules`). Both corners use the
+flow's nominal extraction, without RC corners. There is no LVS of the block,
+because the flow's `make lvs` fails as installed.
+
 ## Using it
 
 You need ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
@@ -155,6 +245,8 @@ failed is on the list of open items in `signoff/pending`.
 | `make typ` | runs the two nominal bursts at typical (45 and 65 uA, no mismatch samples) and prints the sent and received segments with their figures |
 | `make test` | the test command: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest testbench and the burst at the crossings of the ranges, outside CI (`crossings/duiker_crossings.toml`) |
+| `make logic-bench` | runs the self-test logic's testbench in Icarus |
+| `make flow` | takes the self-test logic through the OpenROAD flow into `build/flow` and prints its violations and worst slack |
 | `.ci/run` | installs what the tests use, runs `make test`, and prints the open items and each simulation's CPU time |
 
 On a fresh clone `make typ` and `make test` are the whole set-up: both install the
@@ -173,4 +265,6 @@ BENCH --corner tt` runs one testbench at one corner while you work.
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `layout/` | the core layout script (Magic Tcl) and the GDS step that adds the resistor layers Magic leaves out |
 | `scripts/` | the centroid check of the drawn core and the script that renders its PNG |
+| `logic/` | the self-test logic, its Icarus testbench and the behavioural channel that the testbench uses |
+| `flow/` | the flow script, the ORFS configuration and constraints of the self-test logic, and its OpenSTA step |
 | `doc/` | the design review table, the design notes and the core layout picture |
