@@ -136,11 +136,11 @@ def main():
 
     # Check the final GDS with the kit's DRC deck
     # Density rules judge a whole die, so they are left out for this block.
+    # run_drc.py exits with 1 on markers and on failures alike, so its code
+    # must agree with its report.
     print("flow: KLayout DRC of 6_final.gds", flush=True)
     drc_folder = WORK / "klayout_drc"
     drc_script = Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    # run_drc.py exits with 1 on markers and on failures alike, so the code must
-    # agree with the report.
     drc_log = WORK / "klayout_drc.log"
     code = run([sys.executable, str(drc_script), f"--path={results / '6_final.gds'}", f"--topcell={DESIGN}",
                 f"--run_dir={drc_folder}", f"--mp={cores}", "--no_density", "--disable_extra_rules"],
@@ -152,12 +152,12 @@ def main():
     # Count violations
     routing = route_drc_count(reports / "5_route_drc.rpt")
     antennas = antenna_count(logs / "5_2_route.log")
-    metrics = json.loads(read_report(logs / "6_report.json"))
     try:
-        cells = metrics["finish__design__instance__count"]
-        area = metrics["finish__design__instance__area"]
-    except KeyError as key:
-        raise FlowError(f"6_report.json has no {key}") from None
+        metrics = json.loads(read_report(logs / "6_report.json"))
+        cells = int(metrics["finish__design__instance__count"])
+        area = float(metrics["finish__design__instance__area"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"6_report.json: no cell count and area ({error})") from None
     print(f"flow: {routing} routing DRC, {antennas} antenna and {markers} KLayout DRC violations", flush=True)
     print(f"flow: {cells} cells with {area:.0f} um2 of cell area, fill cells aside", flush=True)
 
@@ -169,5 +169,6 @@ if __name__ == "__main__":
     try:
         main()
     except FlowError as error:
-        print(f"flow: {error}", file=sys.stderr)
+        # A quoted report line may hold an equals sign, which would read as a figure.
+        print(f"flow: {error}".replace(" = ", " is "), file=sys.stderr)
         sys.exit(1)

@@ -222,11 +222,13 @@ It found 0 violations (0 routing DRC, 0 antenna, 0 KLayout DRC), so it printed
 (295 flip-flops and one latch, fill cells aside) with 21499 um2 of cell area in
 a die of 249 by 249 um.
 
-What is not run: the KLayout DRC leaves out the density rules, which judge a
-whole die and fail on this block alone (M1.j to M5.j, AFil.g and GFil.g), and the
-deck's extra rules (`--no_density --disable_extra_rules`). Both corners use the
-flow's nominal extraction, without RC corners. There is no LVS of the block,
-because the flow's `make lvs` fails as installed.
+The bench's KLayout DRC leaves out the density rules, which judge a whole die,
+and the deck's extra rules (`--no_density --disable_extra_rules`), to keep within
+2 minutes. The whole deck (`run_drc.py` without those options, 3.7 minutes on
+one core) on the same `6_final.gds` found 7 markers, all of them density rules
+that fail on this block alone (M1.j to M5.j, AFil.g and GFil.g). Both corners
+use the flow's nominal extraction, without RC corners. There is no LVS of the
+block, because the flow's `make lvs` fails as installed.
 
 ## Using it
 
