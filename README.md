@@ -94,7 +94,7 @@ pd falling with tm high.
 | Lock | A checker locks on a pair of ones that follows at least 32 toggles in a row. On a clean channel this is payload bits 0 and 1. A pair of zeros never locks, so rxd stuck low cannot pass. |
 | Arm | The checker predicts the next 16 bits (payload bits 2 to 17). A miss unlocks it, and 16 correct bits arm it. |
 | Count | An armed checker counts misses over the 511 bits from payload bit 18 to bit 528. |
-| Deadline | If neither checker has armed when the generator sends payload bit 32 of its first lap, done rises with count 255 and pass low, 103 cycles after pd falls. This is how rxd stuck at either level, an inverted payload and noise end. |
+| Deadline | If neither checker has armed when the generator sends payload bit 32 of its first lap, done rises with count 255 and pass low, 103 cycles after pd falls. This is how rxd stuck at either level, an inverted payload and a random payload end. |
 | Result | When the generator sends payload bit 42 of its second lap, done rises with the lower count in count, and pass is high if that count is zero. This is 624 cycles after pd falls. |
 
 Every register of the logic takes at most two gates of logic from the
@@ -172,9 +172,16 @@ rises, and the run fails when done never rises.
 | tm high, pd falls at 40 ns | tt, ss_cold | 655.7 ns | 0 | 1 |
 
 These figures come from `signoff sim signoff/duiker.toml selftest --corner C` at
-commit 934dad0, on the schematic. The tm and pd cases at ss_cold are project rows
-(`selftest_tm_awake`, `selftest_pd_late`), and each run takes 5 to 6.5 minutes of
-CPU.
+commit 934dad0, on the schematic, with the self-test logic as it was then. The tm
+and pd cases at ss_cold are project rows (`selftest_tm_awake`,
+`selftest_pd_late`), and each run takes 5 to 6.5 minutes of CPU.
+
+The logic was then pipelined for its flow (commit 6212898). It takes the result
+4 bits later, so done rises 7 cycles later than before. With it,
+`signoff sim signoff/duiker.toml selftest --corner tt` gave 0 errors and pass at
+tt in all three cases, with done rising at 627.7, 722.7 and 662.7 ns in the
+order of the table. The ss_cold and ff_hot runs were not repeated with the
+pipelined logic.
 
 The model and the datasheet are not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
 
