@@ -196,8 +196,8 @@ Liberty corner loaded at a time, and runs the kit's KLayout DRC on
 router's DRC violations, the nets that break the antenna rule and the KLayout
 DRC markers, and `worst_slack_ns`, the worst setup or hold slack over both
 corners. The `flow` bench of `signoff/duiker.toml` runs the same command. Set
-`NUM_CORES` to change the two cores that it uses. A run takes about 5 minutes on
-2 cores, half of it in the KLayout DRC.
+`NUM_CORES` to change the two cores that it uses. A run takes 4 to 5 minutes on
+2 cores, about 2 of them in the KLayout DRC.
 
 | Setting | Value |
 |---|---|
