@@ -604,3 +604,17 @@ Allowed to break setup, it put delay cells on shift-register paths, which add
 cells in ``DONT_USE_CELLS`` the repair after the tree inserts buffers instead.
 The ``flow`` bench then gave 0 violations and a worst slack of +0.137 ns (see
 the README for the run).
+
+CI time over its aim
+--------------------
+
+The CI run (``.ci/run``) on a clean clone of commit 1136ea9, the first with the
+model, the flow and the pipelined self-test logic, passed in 2143 s (35.7
+minutes) on 8 cores, over the 30 minutes that CI aims at. Its simulations took
+10633 s of CPU, 6976 s of it in the 39 burst runs and 2978 s in the five
+self-test runs, which took 7.5 to 12.3 minutes each with eight runs sharing the
+cores (the self-test runs of commit 934dad0 had taken 5 to 6.5 minutes). signoff
+starts the runs in the order of the rows, so the self-test runs started 12
+minutes into the channel's configuration, behind the burst rows, and the last
+of them ended 31 minutes into it. The self-test testbench now allows 30 minutes
+for a run, against 15 before. Nothing else was changed to shorten CI.

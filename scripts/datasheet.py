@@ -20,7 +20,11 @@ from duiker.waveform import MeasurementError, read_table, read_values  # noqa: E
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_SIZE = (5.0, 3.2)
 DPI = 100
+# the eye has hundreds of traces, so it is drawn coarser to keep its file small
+EYE_DPI = 72
 VIEWS = {"layout": "extracted", "schematic": "schematic"}
+# rows whose figure the model computes from block runs on the named netlist
+MODEL_ROWS = {"model_agreement", "model_eye", "ber_20ua"}
 
 # rows of the characteristics table: (signoff rows, label, condition, unit, digits)
 CHARACTERISTICS = [
@@ -37,6 +41,7 @@ CHARACTERISTICS = [
     (("selftest_errors",), "Self-test error count", "1 Gb/s through the injector", "bits", 0),
     (("selftest_pass",), "Self-test pass flag", "1 Gb/s through the injector", "", 0),
     (("model_agreement",), "Model against transistors, eye height", "tt", "%", 1),
+    (("model_eye",), "Modelled eye height at op2-on2", "50 uApp around 55 uA", "mV", 0),
     (("ber_20ua",), "Modelled BER", "20 uApp, tt", "", 1),
     (("core_zt",), "Transimpedance, pdin to op2-on2", "100 MHz, core alone", "dBohm", 1),
     (("core_bandwidth",), "Bandwidth, pdin to op2-on2", "200 fF photodiode, core alone",
@@ -54,6 +59,24 @@ def run_folders(spec, bench):
     if not folders:
         raise MeasurementError(f"{spec / bench}: no nominal run folder")
     return folders
+
+
+def burst_folders(spec):
+    """Burst run folders at the nominal rate and preamble, by corner, light and sample (0 nominal)."""
+    folders = {}
+    for folder in sorted((spec / "burst").glob("*")):
+        match = re.fullmatch(r"(tt|ss_cold|ff_hot)_iavg_([0-9.e+-]+)(?:_sample_([0-9]+))?", folder.name)
+        if folder.is_dir() and match:
+            folders[(match.group(1), match.group(2), int(match.group(3) or 0))] = folder
+    if not folders:
+        raise MeasurementError(f"{spec / 'burst'}: no burst run folder")
+    return folders
+
+
+def run_name(key):
+    corner, light, sample = key
+    name = f"{corner}, {float(light) * 1e6:.0f} uA"
+    return f"{name}, sample {sample}" if sample else name
 
 
 def read_burst(folder):
@@ -77,12 +100,13 @@ def eye_traces(time, vdiff, sent, delay):
 
 
 def plot_eyes(bursts, label, out):
-    """Eye at the driver output at tt and at the corner with the narrowest eye."""
-    worst = min((key for key in bursts if key[0] != "tt"),
-                key=lambda key: bursts[key][3]["eye_width_ui"])
-    typical = min((key for key in bursts if key[0] == "tt"),
-                  key=lambda key: bursts[key][3]["eye_width_ui"])
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), sharey=True, dpi=DPI)
+    """Eye at the driver output at tt and in the run with the narrowest eye."""
+    nominal = [key for key in bursts if key[0] == "tt" and key[2] == 0]
+    if not nominal:
+        raise MeasurementError("no nominal burst at tt")
+    typical = min(nominal, key=lambda key: bursts[key][3]["eye_width_ui"])
+    worst = min(bursts, key=lambda key: bursts[key][3]["eye_width_ui"])
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), sharey=True, dpi=EYE_DPI)
     for axis, key in zip(axes, (typical, worst)):
         sent, table, vdiff, figures = bursts[key]
         delay = burst_bench.latency(table["time"], vdiff, sent)
@@ -90,8 +114,7 @@ def plot_eyes(bursts, label, out):
             raise MeasurementError(f"{key}: no latency, so no eye")
         for times, values in eye_traces(table["time"], vdiff, sent, delay):
             axis.plot(times, values, color="tab:blue", linewidth=0.4, alpha=0.5)
-        axis.set_title(f"{key[0]}, {float(key[1]) * 1e6:.0f} uA: "
-                       f"{figures['eye_width_ui']:.2f} UI", fontsize=9)
+        axis.set_title(f"{run_name(key)}: {figures['eye_width_ui']:.2f} UI", fontsize=9)
         axis.set_xlabel("time from bit centre (ps)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("outp - outn (mV)")
@@ -99,29 +122,30 @@ def plot_eyes(bursts, label, out):
     figure.tight_layout()
     figure.savefig(out / "eye.png")
     plt.close(figure)
-    print(f"datasheet: eye at tt and {worst[0]}")
+    print(f"datasheet: eye at tt and in {run_name(worst)}")
     return worst
 
 
 def plot_wake(bursts, label, out):
-    """Driver output and pd from pd falling, 45 uA, at each corner."""
+    """Driver output from pd falling at each corner, in the run with the longest wake."""
     figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
-    light = min(key[1] for key in bursts)
     for corner in CORNERS:
-        if (corner, light) not in bursts:
-            continue
-        sent, table, vdiff, figures = bursts[(corner, light)]
+        runs = [key for key in bursts if key[0] == corner]
+        if not runs:
+            raise MeasurementError(f"{corner}: no burst run")
+        key = max(runs, key=lambda key: bursts[key][3]["wake_ns"])
+        sent, table, vdiff, figures = bursts[key]
         falls = [moment for moment, direction in
                  burst_bench.crossings(table["time"], table["v(pd)"], sent.vdd / 2) if direction < 0]
         if not falls:
             raise MeasurementError(f"{corner}: pd never falls")
         shown = (table["time"] >= falls[0] - 2e-9) & (table["time"] <= falls[0] + 45e-9)
         axis.plot(1e9 * (table["time"][shown] - falls[0]), 1e3 * vdiff[shown], linewidth=0.5,
-                  label=f"{corner}, wake {figures['wake_ns']:.1f} ns")
+                  label=f"{run_name(key)}, wake {figures['wake_ns']:.1f} ns")
     axis.axvline(0.0, color="black", linewidth=0.6)
     axis.set_xlabel("time from pd falling (ns)")
     axis.set_ylabel("outp - outn (mV)")
-    axis.set_title(f"Wake-up from power-down, {float(light) * 1e6:.0f} uA, {label}", fontsize=9)
+    axis.set_title(f"Wake-up from pd, longest wake of each corner, {label}", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -218,6 +242,8 @@ def characteristics(values):
         everything = [value for _, value, _ in found]
         typical = [value for corner, value, _ in found if corner == "tt"]
         views = sorted({VIEWS.get(netlist, netlist) for _, _, netlist in found})
+        if MODEL_ROWS.intersection(rows):
+            views = ["model"] + views
         cells = [number(min(everything), digits),
                  number(np.mean(typical), digits) if typical else "",
                  number(max(everything), digits)]
@@ -240,7 +266,7 @@ def main(argv=None):
     try:
         print(f"datasheet: reading {runs}")
         bursts = {key: read_burst(folder)
-                  for key, folder in run_folders(runs / "duiker/spec", "burst").items()}
+                  for key, folder in burst_folders(runs / "duiker/spec").items()}
         plot_eyes(bursts, "schematic core", out)
         plot_wake(bursts, "schematic core", out)
         plot_transimpedance(runs / "core/spec", "extracted core", out)

@@ -53,6 +53,7 @@ def test_small_figures_keep_their_exponent(tmp_path):
     values = write_values(tmp_path / "values.csv", ["ber_20ua,tt,3.2e-15,,schematic"])
     cells = table_row(datasheet.characteristics(values), "Modelled BER")
     assert cells[1] == "3.2e-15"
+    assert cells[5] == "model, schematic"
 
 
 def test_garbled_or_missing_values_fail(tmp_path):
@@ -70,6 +71,18 @@ def test_only_nominal_runs_are_taken(tmp_path):
     assert sorted(found) == [("ss_cold", "6.5e-05"), ("tt", "4.5e-05")]
     with pytest.raises(MeasurementError):
         datasheet.run_folders(tmp_path, "noise")
+
+
+def test_burst_runs_keep_samples_and_drop_other_conditions(tmp_path):
+    for name in ("tt_iavg_4.5e-05", "ss_cold_iavg_6.5e-05_sample_3", "tt_iavg_4.5e-05_sample_12",
+                 "tt_iavg_5.5e-05_rate_2500000000.0", "ff_hot_iavg_4.5e-05_tlate_5e-09"):
+        (tmp_path / "burst" / name).mkdir(parents=True)
+    found = datasheet.burst_folders(tmp_path)
+    assert sorted(found) == [("ss_cold", "6.5e-05", 3), ("tt", "4.5e-05", 0), ("tt", "4.5e-05", 12)]
+    assert datasheet.run_name(("ss_cold", "6.5e-05", 3)) == "ss_cold, 65 uA, sample 3"
+    assert datasheet.run_name(("tt", "4.5e-05", 0)) == "tt, 45 uA"
+    with pytest.raises(MeasurementError):
+        datasheet.burst_folders(tmp_path / "absent")
 
 
 def test_eye_slices_are_centred_on_the_bits():

@@ -104,13 +104,16 @@ high, so the registers after it get a whole cycle.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells as xschem netlists with
-estimated wire loads; the channel does not simulate the drawn core yet), from the
-`signoff run signoff/duiker.toml` that `.ci/run` made on a clean clone of commit
-5418c1f (its `build/signoff/duiker/spec/table.md`). The corners are tt (1.2 V, 27 C), ss_cold
-(ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives),
-for 45 and 65 uA average light, with 5 fixed-seed mismatch samples at each corner
-where the row asks for them.
+Every figure below comes from the `signoff run` of each configuration that
+`.ci/run` made on a clean clone of commit 1136ea9 (`build/signoff/*/spec/table.md`).
+The channel's figures come from the schematic (leaf cells as xschem netlists
+with estimated wire loads; the channel does not simulate the drawn core yet),
+the model's from the model on schematic block runs, and the core's own row from
+the extracted core. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives), for 45 and
+65 uA average light, with 5 fixed-seed mismatch samples at each corner where the
+row asks for them. The datasheet (`doc/datasheet.rst`) has the same figures as
+minimum, typical and maximum, with its curves.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
@@ -128,7 +131,7 @@ where the row asks for them.
 | stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
 | LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.64 to 3.82 ns, slow 56 to 132 ns | met |
 | stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 64 mV (ss_cold) | met |
-| servo trim current (project row) | at least 50 uA | 99 to 214 uA over corners and samples | met |
+| servo trim current (project row) | at least 50 uA | 89 to 262 uA over corners and samples | met |
 | trim gate at the end of power-down (project row) | within 50 mV of its operating value | -41 to +42 mV | met |
 | level loop phase margin (project row) | at least 45 degrees | 54 to 61 degrees | met |
 | offset loop phase margin (project row) | at least 45 degrees | 62 to 82 degrees | met |
@@ -137,6 +140,14 @@ where the row asks for them.
 | bias settling after pd falls (project row) | at most 10 ns | 7.9 to 8.8 ns | met |
 | vpre 10 ns after pd falls, fast high (project row) | within 2 mV | 0.7 mV at tt, 0.8 mV at ff_hot, 4.0 mV at ss_cold | open |
 | errors at 2.5 Gb/s, tt (stretch) | 0 | 0 | met |
+| self-test error count and pass flag, every corner | 0 and 1 | 0 and 1 | met |
+| self-test with tm rising while awake, and with pd falling late, ss_cold (project rows) | 0 and 1 | 0 and 1 | met |
+| model against transistors, eye height at op2 - on2, tt | at most 15% | 5.9% | met |
+| modelled eye height at op2 - on2 (project row) | at least 350 mV | 474 to 736 mV | met |
+| modelled BER at 20 uA peak to peak, tt (stretch) | below 1e-12 | 1.4e-22 | met |
+| logic bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (83 cases) | met |
+| flow violations (routing, antenna, KLayout DRC) | 0 | 0 | met |
+| flow worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | +0.137 ns | met |
 
 The core (preamplifier and post-amplifier) is drawn by `layout/core.tcl` as
 one Magic cell of 51489 um2 (316 by 163 um), with the stage 1, stage 2, servo,
@@ -167,21 +178,15 @@ rises, and the run fails when done never rises.
 
 | Case | Corners | done rises at | errors | pass |
 |---|---|---|---|---|
-| tm high, pd falls at 5 ns | tt, ss_cold, ff_hot | 620.7 ns | 0 | 1 |
-| pd falls at 5 ns, tm rises at 100 ns | tt, ss_cold | 715.7 ns | 0 | 1 |
-| tm high, pd falls at 40 ns | tt, ss_cold | 655.7 ns | 0 | 1 |
+| tm high, pd falls at 5 ns | tt, ss_cold, ff_hot | 627.7 ns | 0 | 1 |
+| pd falls at 5 ns, tm rises at 100 ns | ss_cold | 722.7 ns | 0 | 1 |
+| tm high, pd falls at 40 ns | ss_cold | 662.7 ns | 0 | 1 |
 
-These figures come from `signoff sim signoff/duiker.toml selftest --corner C` at
-commit 934dad0, on the schematic, with the self-test logic as it was then. The tm
-and pd cases at ss_cold are project rows (`selftest_tm_awake`,
-`selftest_pd_late`), and each run takes 5 to 6.5 minutes of CPU.
-
-The logic was then pipelined for its flow (commit 6212898). It takes the result
-4 bits later, so done rises 7 cycles later than before. With it,
-`signoff sim signoff/duiker.toml selftest --corner tt` gave 0 errors and pass at
-tt in all three cases, with done rising at 627.7, 722.7 and 662.7 ns in the
-order of the table. The ss_cold and ff_hot runs were not repeated with the
-pipelined logic.
+These figures come from the same CI run (commit 1136ea9), on the schematic. The
+tm and pd cases at ss_cold are project rows (`selftest_tm_awake`,
+`selftest_pd_late`). In that run, with eight simulations sharing 8 cores, each
+self-test run took 7.5 to 12.3 minutes of CPU, so the testbench allows 30
+minutes.
 
 ### Model
 
@@ -250,7 +255,7 @@ R_T in the preamplifier 2 um wide instead of 1 um. Through the same command at
 ff_hot on the patched netlist, the preamplifier's transimpedance fell to
 56.6 dBohm and the modelled eye to 271 mV, which fails the row.
 
-The datasheet is not built yet. Every open item, with its measured figure, is listed in `signoff/pending`.
+Every open item, with its measured figure, is listed in `signoff/pending`.
 
 ## Flow
 
@@ -323,6 +328,7 @@ failed is on the list of open items in `signoff/pending`.
 | `make crossings` | runs each block's shortest testbench and the burst at the crossings of the ranges, outside CI (`crossings/duiker_crossings.toml`) |
 | `make logic-bench` | runs the self-test logic's testbench in Icarus |
 | `make flow` | takes the self-test logic through the OpenROAD flow into `build/flow` and prints its violations and worst slack |
+| `make datasheet DATASHEET_LABEL="..."` | draws the datasheet's curves and characteristics table into `doc/datasheet/` from the run folders of one CI run (`DATASHEET_RUNS`, `build/signoff` by default), and names that run in them |
 | `.ci/run` | installs what the tests use, runs `make test`, and prints the open items and each simulation's CPU time |
 
 On a fresh clone `make typ` and `make test` are the whole set-up: both install the
@@ -337,10 +343,10 @@ BENCH --corner tt` runs one testbench at one corner while you work.
 | `spice/` | the core (preamp and postamp) and the channel `duiker_rx`, in SPICE above the leaf cells |
 | `benches/` | ngspice testbenches, one per figure or block |
 | `duiker/` | burst and noise measurements, the eye height and BER model, PRBS patterns, and the burst light source generator |
-| `tests/` | pytest tests of the measurements |
+| `tests/` | pytest tests of the measurements, the model, the flow's report reading and the datasheet script, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `layout/` | the core layout script (Magic Tcl) and the GDS step that adds the resistor layers Magic leaves out |
-| `scripts/` | the centroid check of the drawn core and the script that renders its PNG |
+| `scripts/` | the centroid check of the drawn core, the script that renders its PNG, and the datasheet's curves and table |
 | `logic/` | the self-test logic, its Icarus testbench and the behavioural channel that the testbench uses |
 | `flow/` | the flow script, the ORFS configuration and constraints of the self-test logic, and its OpenSTA step |
-| `doc/` | the design review table, the design notes and the core layout picture |
+| `doc/` | the datasheet with its curves, the design review table, the design notes and the core layout picture |
