@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from duiker import prbs
-from duiker.waveform import (MeasurementError, average, check_time, crossings, read_table,
-                             read_values, sample)
+from duiker.waveform import (MeasurementError, average, check_time, crossings, first_fall,
+                             read_table, read_values, sample)
 
 @dataclass
 class Burst:
@@ -81,11 +81,7 @@ def measure(time, vdiff, vpd, idd, burst):
     check_time(time)
     count = len(burst.bits)
     segment = burst.bits[burst.preamble_bits:]
-    wakes = crossings(time, vpd, burst.vdd / 2)
-    falls = [moment for moment, direction in wakes if direction < 0]
-    if not falls:
-        raise MeasurementError("pd never falls through vdd/2")
-    pd_fall = falls[0]
+    pd_fall = first_fall(time, vpd, burst.vdd / 2, "pd")
     stop = burst.t0 + count * burst.ui
     if time[-1] < stop + 2.0 * burst.ui:
         raise MeasurementError("the record ends before the burst has passed the channel")

@@ -44,7 +44,7 @@ import numpy as np
 
 from duiker import prbs
 from duiker.noise import integrated_rms
-from duiker.waveform import MeasurementError, check_time, crossings, read_table, read_values
+from duiker.waveform import MeasurementError, check_time, first_fall, read_table, read_values
 
 BLOCK_DECK = Path("benches/model_blocks.sp")
 BURST_DECK = Path("benches/model_burst.sp")
@@ -153,13 +153,8 @@ def limit_level(stage1_out, stage2_out, gain):
 def fast_window(time, pd, fast, vdd):
     """Time from pd falling to fast falling, both through vdd/2."""
     check_time(time)
-    falls = [moment for moment, direction in crossings(time, pd, vdd / 2) if direction < 0]
-    if not falls:
-        raise MeasurementError("pd never falls in the wake run")
-    ends = [moment for moment, direction in crossings(time, fast, vdd / 2, falls[0]) if direction < 0]
-    if not ends:
-        raise MeasurementError("fast never falls after pd")
-    return float(ends[0] - falls[0])
+    pd_fall = first_fall(time, pd, vdd / 2, "pd in the wake run")
+    return float(first_fall(time, fast, vdd / 2, "fast after pd", pd_fall) - pd_fall)
 
 
 def offset_left(held, closed):

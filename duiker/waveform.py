@@ -80,6 +80,14 @@ def crossings(time, value, level=0.0, start=-math.inf, stop=math.inf):
     return found
 
 
+def first_fall(time, value, level, what, start=-math.inf):
+    """Moment of the first fall of value through level after start."""
+    for moment, direction in crossings(time, value, level, start):
+        if direction < 0:
+            return moment
+    raise MeasurementError(f"{what} never falls through {level:g}")
+
+
 def sample(time, value, moments):
     """Interpolate value at each moment, all of which must lie inside the record."""
     moments = np.asarray(moments, dtype=float)

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from duiker import burst as burst_bench  # noqa: E402
 from duiker import prbs  # noqa: E402
-from duiker.waveform import MeasurementError, read_table, read_values  # noqa: E402
+from duiker.waveform import MeasurementError, first_fall, read_table, read_values  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_SIZE = (5.0, 3.2)
@@ -135,12 +135,9 @@ def plot_wake(bursts, label, out):
             raise MeasurementError(f"{corner}: no burst run")
         key = max(runs, key=lambda key: bursts[key][3]["wake_ns"])
         sent, table, vdiff, figures = bursts[key]
-        falls = [moment for moment, direction in
-                 burst_bench.crossings(table["time"], table["v(pd)"], sent.vdd / 2) if direction < 0]
-        if not falls:
-            raise MeasurementError(f"{corner}: pd never falls")
-        shown = (table["time"] >= falls[0] - 2e-9) & (table["time"] <= falls[0] + 45e-9)
-        axis.plot(1e9 * (table["time"][shown] - falls[0]), 1e3 * vdiff[shown], linewidth=0.5,
+        pd_fall = first_fall(table["time"], table["v(pd)"], sent.vdd / 2, f"{corner}: pd")
+        shown = (table["time"] >= pd_fall - 2e-9) & (table["time"] <= pd_fall + 45e-9)
+        axis.plot(1e9 * (table["time"][shown] - pd_fall), 1e3 * vdiff[shown], linewidth=0.5,
                   label=f"{run_name(key)}, wake {figures['wake_ns']:.1f} ns")
     axis.axvline(0.0, color="black", linewidth=0.6)
     axis.set_xlabel("time from pd falling (ns)")

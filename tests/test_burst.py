@@ -5,7 +5,7 @@ import pytest
 
 from duiker import burst as measurement
 from duiker import prbs
-from duiker.waveform import MeasurementError
+from duiker.waveform import MeasurementError, first_fall
 
 UI = 500e-12
 T0 = 5e-9
@@ -219,3 +219,14 @@ def test_command_fails_on_a_missing_column(tmp_path):
     text = (tmp_path / "burst.txt").read_text().replace("v(pd)", "v(xx)")
     (tmp_path / "burst.txt").write_text(text)
     assert measurement.main(tmp_path) == 1
+
+
+def test_first_fall_skips_rises_and_earlier_falls():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 0.0])
+    assert first_fall(time, value, 0.5, "v") == 1.5
+    assert first_fall(time, value, 0.5, "v", start=2.0) == 3.5
+    with pytest.raises(MeasurementError):
+        first_fall(time, value, 0.5, "v", start=4.0)
+    with pytest.raises(MeasurementError):
+        first_fall(time, np.zeros(6), 0.5, "v")
