@@ -153,8 +153,11 @@ block runs on the schematic at the same corner.
 Note that the channel's own figures (errors, eye, swing, wake, power, noise,
 standby, self-test) come from the schematic core. With the extracted core in
 the channel the ss_cold burst still loses bits, because the drawn wiring lowers
-the bandwidth from pdin to op2-on2 from 0.70 to 0.54 GHz at ss_cold. This is an
-open item of the design, listed in ``signoff/pending``.
+the bandwidth from pdin to op2-on2 at ss_cold from 0.77 GHz on the core's
+schematic without wire loads to 0.54 GHz extracted (``core`` testbench of
+``signoff/core.toml``, the CI run above and ``signoff sim`` with ``--schematic``
+at commit 287a529). This is an open item of the design, listed in
+``signoff/pending``.
 
 Curves
 ------
@@ -199,15 +202,17 @@ Power-down and wake-up
 While pd is high every bias gate sits at its off rail, the driver inputs are
 held low and the channel draws only leakage. You gate iref off at the same
 time. When pd falls, turn iref back on within 1 ns. The bias settles within
-10 ns, and the wake one-shot keeps the low-pass filter in its fast mode for 32
-to 35 ns while the channel acquires the preamble (the model's runs of the wake
-block on the schematic).
+7.9 to 8.8 ns (``bias`` testbench on the schematic, in the CI run above), and
+the wake one-shot keeps the low-pass filter in its fast mode for 32 to 35 ns
+while the channel acquires the preamble (the model's runs of the wake block on
+the schematic, in the same CI run).
 
 Each burst must start with at least 100 bits of 1010 preamble at 2 Gb/s, and
 the preamble must start within 5 ns of pd falling. A preamble that starts after
 the one-shot has ended is acquired only by the slow time constant, and the
 first payload bits are lost. The first correct bit then comes 6.8 to 27.6 ns
-after pd falls, the longest at ss_cold (schematic, wake figure of the table).
+after pd falls, the longest at ss_cold (schematic, wake figure of the table,
+same CI run).
 
 Self-test
 ---------
@@ -235,8 +240,8 @@ the two counts is reported.
      - Meaning
    * - done
      - 1
-     - rises about 624 clock cycles after pd falls and stays high until pd
-       rises or tm falls
+     - rises 624 clock cycles after pd falls (logic testbench in Icarus) and
+       stays high until pd rises or tm falls
    * - count
      - 8
      - errors over the 511 bits, saturating at 255
@@ -247,6 +252,7 @@ the two counts is reported.
 When neither edge alternates on the preamble, or neither has armed by the time
 the generator sends payload bit 32 (103 cycles after pd falls), the test ends
 with done high, a count of 255 and pass low. A pair of zeros never locks a
-checker, so a dead channel with rxd stuck low cannot pass. On transistors the test reports a count of 0 and pass at tt,
-ss_cold and ff_hot (schematic core, ``selftest`` testbench with the logic
-co-simulated in Icarus).
+checker, so a dead channel with rxd stuck low cannot pass. On transistors the
+test reports a count of 0 and pass at tt, ss_cold and ff_hot (schematic core,
+``selftest`` testbench with the logic co-simulated in Icarus, in the CI run
+above).

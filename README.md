@@ -158,7 +158,9 @@ core alone (`core` testbench). In the `signoff run signoff/core.toml` of the
 same CI run the extracted core gave a transimpedance from pdin to op2-on2 of
 87.2, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at least 80 dBohm), and a
 bandwidth of 0.485, 0.535 and 0.513 GHz, which misses the 0.6 GHz stretch row.
-The same deck on the schematic netlists gave 0.599, 0.700 and 0.616 GHz. With
+The same deck on the core's LVS schematic, which has no wire loads
+(`signoff sim signoff/core.toml core --corner C --schematic` at commit 287a529),
+gave 0.638, 0.766 and 0.644 GHz. With
 the extracted core in the channel (a configuration outside `signoff/`, not
 committed) the ss_cold burst loses bits, so the channel's rows above still run the
 schematic core (see the design notes). `doc/core_layout.png`
