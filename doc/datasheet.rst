@@ -201,18 +201,20 @@ Power-down and wake-up
 
 While pd is high every bias gate sits at its off rail, the driver inputs are
 held low and the channel draws only leakage. You gate iref off at the same
-time. When pd falls, turn iref back on within 1 ns. The bias settles within
-7.9 to 8.8 ns (``bias`` testbench on the schematic, in the CI run above), and
-the wake one-shot keeps the low-pass filter in its fast mode for 32 to 35 ns
-while the channel acquires the preamble (the model's runs of the wake block on
-the schematic, in the same CI run).
+time. Hold pd high while vdd ramps up, and bring it low only after vdd has
+settled, because the channel acquires only when pd falls. When pd falls, turn
+iref back on within 1 ns. The bias settles within 7.9 to 8.8 ns (``bias``
+testbench on the schematic, in the CI run above), and the wake one-shot keeps
+the low-pass filter in its fast mode for 32 to 35 ns while the channel acquires
+the preamble (the model's runs of the wake block on the schematic, in the same
+CI run).
 
 Each burst must start with at least 100 bits of 1010 preamble at 2 Gb/s, and
-the preamble must start within 5 ns of pd falling. A preamble that starts after
-the one-shot has ended is acquired only by the slow time constant, and the
-first payload bits are lost. The first correct bit then comes 6.8 to 27.6 ns
-after pd falls, the longest at ss_cold (schematic, wake figure of the table,
-same CI run).
+the preamble must start no earlier than pd falling and at most 5 ns after it. A
+preamble that starts after the one-shot has ended is acquired only by the slow
+time constant, and the first payload bits are lost. The first correct bit then
+comes 6.8 to 27.6 ns after pd falls, the longest at ss_cold (schematic, wake
+figure of the table, same CI run).
 
 Self-test
 ---------

@@ -10,7 +10,7 @@ A common-gate preamplifier turns the photocurrent into a voltage (vpre). A
 single-input differential-output (SIDO) post-amplifier compares vpre with a
 low-pass copy of itself (vlp), which removes the average photocurrent and the
 preamplifier offset without trim. The LPF runs with a fast time constant for
-31 to 40 ns after power-up, while the 1010 preamble arrives, and with a slow one
+31 to 40 ns after pd falls, while the 1010 preamble arrives, and with a slow one
 (at least 50 ns) during the payload. In the same window an offset loop measures
 the stage 1 offset and then holds its correction through the payload. Stage 2 of
 the post-amplifier limits. A servo senses the common mode of its outputs and
@@ -58,9 +58,9 @@ pdin    +--------+ vpre  +----------------------+ op2/on2 +----------+ dp/dn +--
 | rxd | digital out | CMOS | recovered data for the self-test checker |
 
 A burst must open with at least 100 bits of 1010 preamble at 2 Gb/s, and the
-preamble must start within 5 ns of pd falling. A preamble that starts after the
-wake one-shot has ended is acquired only by the slow time constant, and the
-first payload bits are lost.
+preamble must start no earlier than pd falling and at most 5 ns after it. A
+preamble that starts after the wake one-shot has ended is acquired only by the
+slow time constant, and the first payload bits are lost.
 
 ### Self-test logic
 
