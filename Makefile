@@ -10,6 +10,7 @@ SHELL := /bin/bash
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OFFSET_COPY := build/offset/duiker_rx_offset.spice
+LOOPS_COPY := build/loops/core_loops.spice
 CORE_GDS := build/layout/core.gds
 CORE_LVS := build/core/core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -21,7 +22,7 @@ COSIM_VVP := build/cosim/selftest.vvp
 
 all: netlist
 
-netlist: $(NETLISTS) $(OFFSET_COPY) $(CORE_LVS)
+netlist: $(NETLISTS) $(OFFSET_COPY) $(LOOPS_COPY) $(CORE_LVS)
 
 # install the Python packages that the measurements and tests import
 deps: build/deps.stamp
@@ -41,6 +42,11 @@ build/xschem/%.spice: xschem/%.sch
 $(OFFSET_COPY): build/xschem/duiker_postamp.spice spice/core.spice spice/duiker_rx.spice duiker/offset.py | build/deps.stamp
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m duiker.offset build/xschem/duiker_postamp.spice spice > $@
+
+# core copy with the servo and level loops opened at a gate, for the servo bench alone
+$(LOOPS_COPY): build/xschem/duiker_postamp.spice spice/core.spice duiker/loopbreak.py duiker/offset.py | build/deps.stamp
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m duiker.loopbreak build/xschem/duiker_postamp.spice spice/core.spice > $@
 
 # draw the core and add the resistor layers that Magic leaves out
 layout: $(CORE_GDS)

@@ -2,20 +2,21 @@ duiker-link crossing-level servo loop bench
 
 .include benches/loop_setup.inc
 
-* the core, drawn and extracted where the configuration gives its layout
-.include spice/core.spice
-xcore pdin op2 on2 vm fast nbias pd vdd 0 core
+* a copy of the schematic core whose MPT and MT1T gates are on nets of their own
+.include build/loops/core_loops.spice
+xcore pdin op2 on2 vm fast nbias pd vdd 0 core_loops
 
-* The loops have no port of the cell inside them, so the test signal enters at
-* the reference input vm. The sensed common mode vcm of op2 and on2 follows vm
-* with H = L/(1+L), so the loop gain is L = H/(1-H) exactly when the amplifier's
-* common-mode gain is small.
-vtest vm vmr dc 0 ac 1
+* vm reaches the decision replica through the bench's zero-volt source
+vtest vm vmr dc 0
 
-* The level loop holds t2 at vref, a fixed fraction of vm. A test current into
-* vref moves that reference alone, so the loop is found the same way from t2
-* against vref in a second sweep.
-itest 0 xcore.xpost.vref dc 0 ac 0
+* Each loop is broken at the gate that every one of its paths passes: the servo
+* at the trim gate of MPT, the level loop at the tail gate of MT1T. A series
+* voltage and a shunt current are injected there in turn (Middlebrook), which
+* counts the loading of the gate and of its driver, so T = (Tv Ti - 1)/(Tv + Ti + 2).
+vsinj xcore.xpost.vsg xcore.xpost.vsv dc 0 ac 0
+isinj 0 xcore.xpost.vsg dc 0 ac 0
+vlinj xcore.xpost.vt1t xcore.xpost.vt1g dc 0 ac 0
+ilinj 0 xcore.xpost.vt1t dc 0 ac 0
 
 .control
 set num_threads=1
@@ -25,11 +26,17 @@ op
 echo "servo: operating point done"
 let vsv_op = v(xcore.xpost.vsv)
 
-* sweep the reference input
+* inject into the servo loop, voltage and then current
+alter vsinj acmag = 1
 ac dec 40 1k 10g
-echo "servo: ac done"
-let follow = v(xcore.xpost.vcm)/v(vm)
-let loop = follow/(1 - follow)
+echo "servo: voltage injection done"
+let tv = -v(xcore.xpost.vsv)/v(xcore.xpost.vsg)
+alter vsinj acmag = 0
+alter isinj acmag = 1
+ac dec 40 1k 10g
+echo "servo: current injection done"
+let ti = i(vsinj)/(1 - i(vsinj))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180*cph(loop)/pi
 meas ac loop_dc find loop_mag at=1k
@@ -38,14 +45,19 @@ meas ac phase_unity find loop_phase at=unity
 let phase_margin_deg = 180 + phase_unity
 let unity_mhz = unity/1e6
 let loop_dc_db = db(loop_dc)
+alter isinj acmag = 0
 
-* sweep the level loop's reference
-alter vtest acmag = 0
-alter itest acmag = 1u
+* inject into the level loop the same way
+alter vlinj acmag = 1
 ac dec 40 1k 10g
-echo "servo: level loop ac done"
-let level_follow = v(xcore.xpost.t2)/v(xcore.xpost.vref)
-let level_loop = level_follow/(1 - level_follow)
+echo "servo: level loop voltage injection done"
+let level_tv = -v(xcore.xpost.vt1g)/v(xcore.xpost.vt1t)
+alter vlinj acmag = 0
+alter ilinj acmag = 1
+ac dec 40 1k 10g
+echo "servo: level loop current injection done"
+let level_ti = i(vlinj)/(1 - i(vlinj))
+let level_loop = (ac3.level_tv*level_ti - 1)/(ac3.level_tv + level_ti + 2)
 let level_mag = mag(level_loop)
 let level_phase = 180*cph(level_loop)/pi
 meas ac level_dc find level_mag at=1k
@@ -54,6 +66,7 @@ meas ac level_phase_unity find level_phase at=level_unity
 let level_phase_margin_deg = 180 + level_phase_unity
 let level_unity_mhz = level_unity/1e6
 let level_dc_db = db(level_dc)
+alter ilinj acmag = 0
 
 * wake from power-down with fast mode as the one-shot gives it
 save v(vm) v(xcore.vpre) v(xcore.xpost.vcm) v(xcore.xpost.vsv) v(xcore.xpost.t2) v(xcore.xpost.vref) v(xcore.xpost.vlp)
@@ -83,12 +96,12 @@ meas tran lpf_before avg lpf_error from=25n to=27n
 meas tran lpf_after avg lpf_error from=28n to=30n
 let inject_mv = 1e3*(lpf_after - lpf_before)
 
-echo "phase_margin_deg = $&ac1.phase_margin_deg"
-echo "unity_mhz = $&ac1.unity_mhz"
-echo "loop_dc_db = $&ac1.loop_dc_db"
-echo "level_phase_margin_deg = $&ac2.level_phase_margin_deg"
-echo "level_unity_mhz = $&ac2.level_unity_mhz"
-echo "level_dc_db = $&ac2.level_dc_db"
+echo "phase_margin_deg = $&ac2.phase_margin_deg"
+echo "unity_mhz = $&ac2.unity_mhz"
+echo "loop_dc_db = $&ac2.loop_dc_db"
+echo "level_phase_margin_deg = $&ac4.level_phase_margin_deg"
+echo "level_unity_mhz = $&ac4.level_unity_mhz"
+echo "level_dc_db = $&ac4.level_dc_db"
 echo "settle_ns = $&settle_ns"
 let cross_final_mv = 1e3*cross_final
 echo "cross_final_mv = $&cross_final_mv"

@@ -655,7 +655,7 @@ set sizes {
         ME1  {nmos 72 0.5 12}   ME2  {nmos 72 0.5 12}
         MEP1 {pmos 4 1 1}       MEP2 {pmos 4 1 1}
         MTE  {nmos 5 0.5 1}
-        CC   {cmim 20 20}       RZ   {rppd 1 15}
+        CC   {cmim 30 30}       RZ   {rppd 1 12}
         MPS  {pmos 1 0.13 1}    MPR  {pmos 1 4.5 1}
         RPR  {rhigh 0.5 450}    MPF  {nmos 1 0.13 1}
         RDA  {rhigh 0.5 89}     RDB  {rhigh 0.5 73.5}

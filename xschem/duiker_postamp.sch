@@ -440,11 +440,11 @@ C {devices/lab_pin.sym} 4600 1150 0 1 {name=l107 lab=vdd}
 T {mirror load} 4620 1090 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 4400 1260 0 0 {name=l108 lab=ea1}
 C {devices/lab_wire.sym} 4650 1260 0 0 {name=l109 lab=vsv}
-C {sg13g2_pr/cap_cmim.sym} 4700 1150 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-T {0.6 pF dominant pole; the wide trim has twice the gm of the first cut} 4730 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4700 1150 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {1.35 pF dominant pole, the largest MIM the kit draws; zero with RZ at 38 MHz for lead over the 50 MHz pole of RC1, RC2 into the ME1 gate} 4730 1140 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 4700 1190 0 0 {name=l110 lab=vz}
-C {sg13g2_pr/rppd.sym} 4700 1230 0 0 {name=RZ w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {3.9 kohm zero, sets the unity gain near 90 MHz, phase margin 58 to 64 degrees} 4730 1215 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4700 1230 0 0 {name=RZ w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.1 kohm zero, unity gain 57 to 85 MHz, phase margin 60 to 62 degrees at the MPT gate} 4730 1215 0 0 0.2 0.2 {}
 T {trim preset} 5480 800 0 0 0.3 0.3 {}
 N 5580 1260 5620 1260 {}
 N 5620 1070 5620 900 {}
