@@ -193,8 +193,8 @@ Every curve is drawn by ``make datasheet`` from the run folders of the CI run
 
 .. figure:: core_layout.png
 
-   The core as drawn by ``layout/core.tcl``: 51489 um2 (316 by 163 um), as
-   ``signoff run signoff/core.toml`` of the same CI run reports it.
+   The core as drawn by ``layout/core.tcl``: 53383 um2 (316 by 169 um), as
+   ``signoff run signoff/core.toml`` reports it at commit 4b23678.
 
 Power-down and wake-up
 ----------------------

@@ -618,3 +618,60 @@ starts the runs in the order of the rows, so the self-test runs started 12
 minutes into the channel's configuration, behind the burst rows, and the last
 of them ended 31 minutes into it. The self-test testbench now allows 30 minutes
 for a run, against 15 before. Nothing else was changed to shorten CI.
+
+Servo phase margin read from the wrong loop gain
+------------------------------------------------
+
+The servo testbench took the loop gain from the sensed common mode vcm against
+its reference vm as L = H/(1 - H), with H = vcm/vm. That holds only when vm
+reaches vcm through the loop alone. Here vm also sets the level loop's reference
+through RDA and RDB, and ME2 moves the shared tail te, which reaches the
+high-impedance node vcm through the gate capacitance of ME1. With the loop held
+open at the MPT gate, vcm still followed vm by 0.21 at 1 MHz and 0.48 at 90 MHz,
+so the testbench read 66.8, 69.8 and 66.9 degrees at tt, ss_cold and ff_hot.
+
+The testbench now runs a copy of the core in which the MPT gate and the MT1T
+gate sit on nets of their own (``duiker/loopbreak.py``, made by ``make
+netlist``), and injects a series voltage and a shunt current there in turn
+(Middlebrook). On the schematic of commit afa4d77 it gave 38.7, 39.3 and 39.5
+degrees (unity gain at 88, 71 and 105 MHz), and 33.1, 33.2 and 34.4 degrees
+with the extracted core. The level loop, taken the same way at the MT1T gate,
+gave 61.1, 67.7 and 56.4 degrees, against 54 to 61 from the old formula.
+
+The margin was low because RC1 and RC2 (about 45 kohm each) into the 72 um gate
+of ME1 make a pole near 50 MHz, inside the crossover, while the compensation
+zero of RZ (3.9 kohm) and CC (0.6 pF) sat at 68 MHz. These changes were run on
+the schematic in the servo testbench's deck at the three corners:
+
+1. ME1 and ME2 at 36 by 0.25 um, a quarter of the gate area at the same W/L:
+   45.6 to 47.8 degrees, and 68.8 to 72.7 with CC at 1.18 pF and RZ at 2.1
+   kohm. The short devices need about 60 mV more gate-source voltage, which
+   lowered te by 64 mV and t2 by 24 mV at ss_cold, where the level plan has no
+   room. Not kept.
+2. ME1 and ME2 at 36 by 0.5 um with half the tail current (MTE 2.5 um), which
+   keeps their gate-source voltage: 59.1 to 61.6 degrees, and 71.5 to 74.5 with
+   CC at 0.86 pF. The smaller tail lowers the trim gate's power-down preset at
+   ff_hot by 9 mV, to -54.7 mV against its operating value (the ``trim_start``
+   row allows 50 mV). Not kept.
+3. CC alone, which moves the zero below the sense pole and leaves every
+   operating point as it was: 55.2 to 56.4 degrees at 1.18 pF, 63.3 to 64.6 at
+   1.95 pF. The kit's MIM generator draws at most 30 by 30 um, and 1.95 pF drawn
+   as two capacitors in parallel added an instance, which redraws every later
+   mismatch sample (see "Mismatch samples drawn anew by the wired schematics").
+   With that new draw the ss_cold burst gave an eye of 0.43 and 0.50 UI in
+   sample 1 at 45 and 65 uA, and 0.54 UI in sample 2 at 45 uA. Not kept.
+
+CC is now one 30 by 30 um capacitor (1.35 pF) and RZ 12 um (3.1 kohm), which
+puts the zero at 38 MHz. ``signoff sim signoff/duiker.toml servo --corner C`` at
+commit 4b23678 gives 60.3, 60.0 and 62.5 degrees (unity gain at 71, 57 and 85
+MHz) on the schematic, with the level loop at 65.0, 71.5 and 60.5 degrees and
+the trim gate start unchanged (+12.3, +41.7 and -41.4 mV). The same deck on the
+capacitance-only extraction of ``layout/core.tcl`` at that commit, with the
+copy made from the extracted netlist (run outside the configuration), gives
+54.4, 53.7 and 56.7 degrees. Over light of 20 and 90 uA and with fast high the
+schematic stays within 59.9 to 62.5 degrees. The crossing level settles within
+5 mV 18.9, 33.0 and 16.2 ns after pd falls, against 17.7, 29.3 and 16.7 ns
+before. The ss_cold bursts at 45 and 65 uA over the five samples gave no
+errors, an eye of 0.66 to 0.83 UI and a wake of 22.6 to 27.6 ns (``signoff sim
+signoff/duiker.toml burst --corner ss_cold``), as before the change. The core
+grew from 316 by 163 um to 316 by 169 um.

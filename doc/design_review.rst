@@ -304,9 +304,10 @@ the entry says so.
        capacitance make a pole near 40 to 55 MHz that a hand estimate puts below
        the compensation zero, with 30 to 50 degrees of phase margin.
      - minor
-     - None needed on the schematic: the servo testbench gives 59 to 73 degrees.
-       It must be checked again with the extracted wiring on vcm.
-     - ``servo_stability`` at every corner
+     - The old servo testbench's H/(1 - H) from vm read 67 to 70 degrees; broken
+       at the MPT gate the loop had 39. CC raised to 1.35 pF and RZ cut to 3.1
+       kohm: 60.0 to 62.5 degrees on the schematic, 53.7 to 56.7 extracted.
+     - ``servo_stability`` at every corner, loop broken at the MPT gate
    * - C3
      - In slow mode vlp is held by 150 fF and wiring alone, while XM12 couples it
        to t1 through Cgs and to on1 through Cgd. The reviewer's charge balance
@@ -368,9 +369,8 @@ the entry says so.
      - The crossing servo's phase margin after the change and the ss_cold
        mismatch runs were not given in the change.
      - minor
-     - Measured: 62 to 75 degrees over corners and samples on the schematic
-       (``servo_stability``, ``servo`` with five samples), and ss_cold over
-       mismatch in the ``errors`` and ``eye_width`` rows. With the first drawn
-       core it read 48.7 degrees at tt, so the extracted core must be checked
-       again.
+     - Measured with the loop broken at the MPT gate: 60.0 to 62.5 degrees over
+       the corners on the schematic (``servo_stability``), 53.7 to 56.7 with the
+       extracted core in the same deck, and ss_cold over mismatch in the
+       ``errors`` and ``eye_width`` rows.
      - ``servo_stability`` at every corner; ss_cold mismatch bursts

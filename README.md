@@ -105,15 +105,20 @@ high, so the registers after it get a whole cycle.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration that
-`.ci/run` made on a clean clone of commit 1136ea9 (`build/signoff/*/spec/table.md`).
-The channel's figures come from the schematic (leaf cells as xschem netlists
-with estimated wire loads; the channel does not simulate the drawn core yet),
-the model's from the model on schematic block runs, and the core's own row from
-the extracted core. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives), for 45 and
-65 uA average light, with 5 fixed-seed mismatch samples at each corner where the
-row asks for them. The datasheet (`doc/datasheet.rst`) has the same figures as
-minimum, typical and maximum, with its curves.
+`.ci/run` made on a clean clone of commit 1136ea9
+(`build/signoff/*/spec/table.md`). The channel's figures come from the schematic
+(leaf cells as xschem netlists with estimated wire loads; the channel does not
+simulate the drawn core yet), the model's from the model on schematic block
+runs, and the core's own row from the extracted core. The corners are tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C,
+fast passives), for 45 and 65 uA average light, with 5 fixed-seed mismatch
+samples at each corner where the row asks for them. The two phase margins of the
+servo testbench are the exception: they come from `signoff sim
+signoff/duiker.toml servo --corner C` at commit 4b23678, which breaks each loop
+at a gate. With the extracted core in the same deck, run outside the
+configuration, the servo gives 53.7 to 56.7 degrees. The datasheet
+(`doc/datasheet.rst`) has the same figures as minimum, typical and maximum, with
+its curves.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
@@ -125,7 +130,7 @@ minimum, typical and maximum, with its curves.
 | input-referred noise to 1.5 GHz | at most 1.5 uA rms | 0.36 to 0.43 uA rms | met |
 | active power at tt | at most 17 mW | 11.6 mW | met |
 | power-down current, ff_hot | at most 10 uA | 3.1 uA | met |
-| servo phase margin | at least 45 degrees | 67 to 70 degrees | met |
+| servo phase margin, loop broken at the MPT gate | at least 45 degrees | 60.0 to 62.5 degrees | met |
 | errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
 | headroom of tails, sink, bleed, helpers, cascode, input pairs and offset loop (project row) | at least 50 mV | 58.6 mV (ff_hot, 20 uA) | met |
 | stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
@@ -133,7 +138,7 @@ minimum, typical and maximum, with its curves.
 | stage 2 tail and helper headroom while stage 2 limits (project row) | at least 50 mV | 64 mV (ss_cold) | met |
 | servo trim current (project row) | at least 50 uA | 89 to 262 uA over corners and samples | met |
 | trim gate at the end of power-down (project row) | within 50 mV of its operating value | -41 to +42 mV | met |
-| level loop phase margin (project row) | at least 45 degrees | 54 to 61 degrees | met |
+| level loop phase margin, loop broken at the MT1T gate (project row) | at least 45 degrees | 60.5 to 71.5 degrees | met |
 | offset loop phase margin (project row) | at least 45 degrees | 62 to 82 degrees | met |
 | offset left of a 9 mV stage 1 skew (project row) | at most 2.5 mV | 1.6 to 2.0 mV | met |
 | errors and eye with a 9 mV stage 1 offset, ss_cold (project rows) | 0, at least 0.55 UI | 0, 0.63 to 0.84 UI | met |
@@ -149,22 +154,21 @@ minimum, typical and maximum, with its curves.
 | flow violations (routing, antenna, KLayout DRC) | 0 | 0 | met |
 | flow worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | +0.137 ns | met |
 
-The core (preamplifier and post-amplifier) is drawn by `layout/core.tcl` as
-one Magic cell of 51489 um2 (316 by 163 um), with the stage 1, stage 2, servo,
-level-loop and offset-loop pairs common-centroid between dummies and a substrate
-guard ring. `signoff/core.toml` checks it with the kit's DRC deck, LVS against the
-schematics and a capacitance-only extraction, and holds one row on the extracted
-core alone (`core` testbench). In the `signoff run signoff/core.toml` of the
-same CI run the extracted core gave a transimpedance from pdin to op2-on2 of
-87.2, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at least 80 dBohm), and a
-bandwidth of 0.485, 0.535 and 0.513 GHz, which misses the 0.6 GHz stretch row.
-The same deck on the core's LVS schematic, which has no wire loads
-(`signoff sim signoff/core.toml core --corner C --schematic` at commit 287a529),
-gave 0.638, 0.766 and 0.644 GHz. With
-the extracted core in the channel (a configuration outside `signoff/`, not
-committed) the ss_cold burst loses bits, so the channel's rows above still run the
-schematic core (see the design notes). `doc/core_layout.png`
-shows the layout.
+The core (preamplifier and post-amplifier) is drawn by `layout/core.tcl` as one
+Magic cell of 53383 um2 (316 by 169 um at commit 4b23678), with the stage 1,
+stage 2, servo, level-loop and offset-loop pairs common-centroid between dummies
+and a substrate guard ring. `signoff/core.toml` checks it with the kit's DRC
+deck, LVS against the schematics and a capacitance-only extraction, and holds
+one row on the extracted core alone (`core` testbench). In the `signoff run
+signoff/core.toml` of the same CI run the extracted core gave a transimpedance
+from pdin to op2-on2 of 87.2, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at
+least 80 dBohm), and a bandwidth of 0.485, 0.535 and 0.513 GHz, which misses the
+0.6 GHz stretch row. The same deck on the core's LVS schematic, which has no
+wire loads (`signoff sim signoff/core.toml core --corner C --schematic` at
+commit 287a529), gave 0.638, 0.766 and 0.644 GHz. With the extracted core in the
+channel (a configuration outside `signoff/`, not committed) the ss_cold burst
+loses bits, so the channel's rows above still run the schematic core (see the
+design notes). `doc/core_layout.png` shows the layout.
 
 ![core layout](doc/core_layout.png)
 
