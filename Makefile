@@ -79,7 +79,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff typ crossings datasheet logic-build logic-bench flow
+.PHONY: test pytest signoff typ crossings phase-sweep datasheet logic-build logic-bench flow
 
 # the project's test command
 test: pytest signoff check-layout
@@ -110,6 +110,16 @@ crossings: netlist deps
 	  grep -v '^row ' build/crossings/$$bench.log || true; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: rows missed or runs failed in:$$missed"; exit 1; fi
+
+# the burst at ss_cold with the preamble start stepped over one preamble period, outside CI
+PHASE_STARTS := 0,0.1e-9,0.2e-9,0.3e-9,0.4e-9,0.5e-9,0.6e-9,0.7e-9,0.8e-9,0.9e-9
+phase-sweep: netlist deps
+	@mkdir -p build/phase
+	@status=0; signoff sim signoff/duiker.toml burst --corner ss_cold --samples 2 --out build/phase \
+	  --at iavg=45e-6 --at rate=2e9 --at tlate=$(PHASE_STARTS) > build/phase-sweep.log 2>&1 || status=$$?; \
+	grep -v '^row ' build/phase-sweep.log; \
+	grep -E '^(errors|eye_width|wake),' build/phase/spec/values.csv | sort -t, -k2; \
+	if [ $$status -ne 0 ]; then echo "phase-sweep: rows missed or runs failed (exit $$status)"; exit 1; fi
 
 # datasheet curves and characteristics table from the run folders of one CI run
 DATASHEET_RUNS ?= build/signoff

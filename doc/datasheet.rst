@@ -40,7 +40,9 @@ Block diagram
 The preamplifier is a common-gate stage with a cascode and an rppd load. The
 post-amplifier has two resistor-loaded NMOS pairs. Stage 1 takes vpre against
 vlp, with an offset loop that measures its offset in the fast window and holds
-the correction through the payload. Stage 2 limits, and a servo trims its tail
+the correction through the payload. The fast path of the LPF opens in two halves
+half a preamble period apart, so that what vlp holds does not depend on the
+phase of the preamble when the window ends. Stage 2 limits, and a servo trims its tail
 so that its outputs cross at the threshold of the first decision inverter. The
 decision stage has two tapered inverter pairs whose first inverters also take
 the opposite output, so both paths follow the difference. A 5.5 mA current-mode
@@ -193,8 +195,8 @@ Every curve is drawn by ``make datasheet`` from the run folders of the CI run
 
 .. figure:: core_layout.png
 
-   The core as drawn by ``layout/core.tcl``: 53383 um2 (316 by 169 um), as
-   ``signoff run signoff/core.toml`` reports it at commit 4b23678.
+   The core as drawn by ``layout/core.tcl``: 55693 um2 (323 by 172 um), as
+   ``signoff run signoff/core.toml`` reports it.
 
 Power-down and wake-up
 ----------------------

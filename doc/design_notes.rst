@@ -675,3 +675,186 @@ before. The ss_cold bursts at 45 and 65 uA over the five samples gave no
 errors, an eye of 0.66 to 0.83 UI and a wake of 22.6 to 27.6 ns (``signoff sim
 signoff/duiker.toml burst --corner ss_cold``), as before the change. The core
 grew from 316 by 163 um to 316 by 169 um.
+
+LPF hold that depended on the preamble phase
+--------------------------------------------
+
+The wake one-shot ends the fast window at a fixed time after pd falls (37 ns at
+ss_cold), and the fast-path switch then held vlp wherever the preamble's 1 GHz
+ripple stood (7.5 mV peak to peak at ss_cold). Every burst testbench started the
+preamble a whole number of nanoseconds after pd, so the switch always opened at
+the same point of the ripple, close to its mean. With the preamble 0.5 ns later
+the ss_cold burst of mismatch sample 2 at 45 uA kept vpre - vlp at +2.6 mV
+(against -0.4 mV), and op1 - on1 at -6.5 mV, for the first payload bits. It lost
+one bit and woke at 65.6 ns.
+
+``make phase-sweep`` runs the burst at ss_cold and 45 uA with the preamble start
+stepped over one preamble period, nominal and in samples 1 and 2. Before the fix
+(commit 3d4c044) it gave these eye widths (UI), and the errors and wake in
+sample 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamble start (ns)
+     - 0
+     - 0.1
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.7
+     - 0.8
+     - 0.9
+   * - nominal
+     - 0.78
+     - 0.81
+     - 0.81
+     - 0.77
+     - 0.71
+     - 0.64
+     - 0.57
+     - 0.59
+     - 0.66
+     - 0.73
+   * - sample 1
+     - 0.66
+     - 0.73
+     - 0.79
+     - 0.81
+     - 0.81
+     - 0.77
+     - 0.71
+     - 0.63
+     - 0.57
+     - 0.58
+   * - sample 2
+     - 0.67
+     - 0.62
+     - 0.50
+     - 0.32
+     - 0
+     - 0
+     - 0.18
+     - 0.44
+     - 0.58
+     - 0.66
+   * - sample 2 errors, wake (ns)
+     - 0, 27.6
+     - 0, 27.7
+     - 0, 27.8
+     - 0, 27.9
+     - 1, 65.5
+     - 1, 65.6
+     - 0, 27.2
+     - 0, 27.3
+     - 0, 27.4
+     - 0, 27.5
+
+The fast path is now released in two halves. MSP with RF (about 15 kohm) and MSP2
+with RF2 (about 22 kohm) share RS, so MSP2 alone, with its switch, leaves half the
+conductance of both. MSP2's gate follows fastb through RD and CD and two
+inverters. A first-order filter's ripple changes sign every half period, so the
+charge that the second half takes in during the half period after MSP opens
+cancels the ripple that MSP left, when the two open half a preamble period
+apart. The delay that counts is the one at the switches' turn-off voltage,
+which at ss_cold is 0.43 ns with RD at 5 um, against 0.21 and 0.15 ns at tt and
+ff_hot, so the cancellation acts at ss_cold, where the eye is narrowest, and
+little at the other corners, where the eye has room. The new devices are
+netlisted after every other device of the post-amplifier, so the mismatch
+samples of the preamplifier, the post-amplifier's stages, servo and offset loop
+are drawn as before, and those of the wake, decision, driver and injector
+blocks are drawn anew.
+
+These attempts were run on the schematic, with short runs of the same burst
+deck (to 55 ns, sample 2 at ss_cold, 45 uA, preamble starts 0, 0.25, 0.5 and
+0.75 ns) reading vpre - vlp and op1 - on1 over 2 to 10 ns after fast falls:
+
+1. RD 15 um (gate delay 0.56 ns at its midpoint at ss_cold), RF and RF2 1 um
+   wide: the spread of vpre - vlp over the four starts fell to 1.7 mV, and the
+   full burst of sample 2 with a 0.5 ns start gave no error and an eye of
+   0.47 UI. The delay at the switches' turn-off voltage was longer than the
+   half period, because fastb, with its larger load, rises more slowly than
+   fastdb.
+2. RD from 2 to 25 um: the spread was 0.80, 0.66, 0.86, 1.69 and 3.17 mV for 2,
+   5, 8, 15 and 25 um. With RD at 5 um the stage 1 swing in fast mode fell to
+   0.886 and 0.893 of the slow one at tt and ff_hot (``fast_swing`` asks for 0.9),
+   because the 1 um wide RF and RF2, 50 and 75 um long, load vpre with their own
+   capacitance at 1 GHz, and the two switches in parallel lowered the fast time
+   constant by 7 to 11%.
+3. RF and RF2 at 0.5 um wide, 28.5 and 43 um long, with RD at 5 um: the spread
+   was 0.33 mV for vpre - vlp and 1.06 mV for op1 - on1, the stage 1 swing ratio
+   0.909, 0.933 and 0.913 and the fast time constant 3.08, 3.63 and 2.65 ns at
+   tt, ss_cold and ff_hot (``postamp`` testbench). This is the design now.
+
+``make phase-sweep`` on the schematic with this design (the commit that
+brought it in) gave no error at any start, and these eye widths (UI) and wake
+times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamble start (ns)
+     - 0
+     - 0.1
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.7
+     - 0.8
+     - 0.9
+   * - nominal
+     - 0.78
+     - 0.77
+     - 0.76
+     - 0.77
+     - 0.79
+     - 0.80
+     - 0.80
+     - 0.81
+     - 0.80
+     - 0.79
+   * - sample 1
+     - 0.84
+     - 0.83
+     - 0.82
+     - 0.82
+     - 0.81
+     - 0.81
+     - 0.82
+     - 0.83
+     - 0.83
+     - 0.84
+   * - sample 2
+     - 0.65
+     - 0.64
+     - 0.65
+     - 0.67
+     - 0.68
+     - 0.69
+     - 0.70
+     - 0.69
+     - 0.68
+     - 0.67
+   * - sample 2 wake (ns)
+     - 27.6
+     - 27.7
+     - 27.8
+     - 26.9
+     - 27.0
+     - 27.1
+     - 27.2
+     - 27.3
+     - 27.4
+     - 27.5
+
+Samples 1 and 2 of the wake, decision, driver and injector blocks are new draws
+here, so their rows are not the same devices as in the table before the fix.
+``signoff sim signoff/duiker.toml burst --corner ss_cold`` of the same design
+gave, over the five samples at 45 and 65 uA, no errors, an eye of 0.65 to 0.84
+UI and a wake of 21.6 to 27.6 ns with whole-nanosecond starts, and no errors, an
+eye of 0.69 to 0.81 UI and a wake of 22.1 to 27.1 ns with the 0.5 ns start
+(``half_bit_preamble`` rows). The core grew to 323 by 172 um.

@@ -326,13 +326,12 @@ the entry says so.
        rest of the preamble after a 32 ns window, and op2 - on2 with a mean of
        -57 to -66 mV.
      - serious
-     - Partly fixed. The wake window is a quarter longer (31 to 40 ns), so the
-       LPF and the offset loop settle before they are held, and every ss_cold
-       sample then passes. The ripple and switch charge stay. A gradual release
-       of the switch and a dummy driven from a delayed copy of fastb are still
-       to do.
-     - bursts with the pd edge stepped over a preamble period (not built yet);
-       listed
+     - Fixed. The wake window is a quarter longer (31 to 40 ns), so the LPF and
+       the offset loop settle before they are held. A preamble starting 0.5 ns
+       late still cost ss_cold sample 2 a bit, so the fast path now opens in two
+       halves half a preamble period apart, which cancels the held ripple.
+     - ``half_bit_preamble`` rows (preamble 0.5 ns after pd falls, every corner
+       and sample); ``make phase-sweep`` over one preamble period at ss_cold
    * - C5
      - vref takes its Vgs term from te, which settles only with the crossing servo,
        so the level loop can still move when the window ends. In the ss_cold

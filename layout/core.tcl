@@ -642,7 +642,11 @@ set sizes {
         MT1T {nmos 100 0.3 20}  MSW1 {nmos 80 0.13 16}
         RL   {rhigh 0.5 115}    CL   {cmim 10 10}
         MSP  {pmos 1 0.13 1}    MSD  {pmos 1 0.13 1}
-        RF   {rppd 1 30}        RS   {rsil 0.5 280}
+        MSP2 {pmos 1 0.13 1}    MSD2 {pmos 1 0.13 1}
+        RF   {rppd 0.5 28.5}    RF2  {rppd 0.5 43}          RS   {rsil 0.5 280}
+        RD   {rppd 1 5}         CD   {cmim 6 6}
+        MPD1 {pmos 1 0.13 1}    MPD2 {pmos 1 0.13 1}
+        MND1 {nmos 1 0.26 1}    MND2 {nmos 1 0.26 1}
         M21  {nmos 24 0.18 6}   M22  {nmos 24 0.18 6}
         R21  {rppd 1 20.62}     R22  {rppd 1 20.62}
         MH1  {pmos 12 0.13 6}   MH2  {pmos 12 0.13 6}
@@ -779,7 +783,7 @@ place_all sig xpre {
     MB {vx sb vbp}  RB {vdd sb}  M1C {vpre vx vg2}  RG2 {vg2 vcg2}  RT {vdd vpre}
 }
 place_all sig xpost {
-    MSP {xf vpre fastb}  MSD {xf xf fast}
+    MSP {xf vpre fastb}  MSD {xf xf fast}  MSP2 {xf2 vpre fastdb}  MSD2 {xf2 xf2 fastd}
 }
 res sig xpost_RL_0 rhigh 0.5 5 {xpost/rl vpre}
 
@@ -822,7 +826,7 @@ place_all low_r xpre {
 align low_r [expr {$stage1_x - 40}]
 res_chain low_r xpost_RL rhigh 0.5 110 5 {xpost/rl xpost/vlp}
 place_all low_r xpost {
-    RS {xr vlp}  RF {xf xr}
+    RS {xr vlp}  RF {xf xr}  RF2 {xf2 xr}  RD {fastb fd}
 }
 align low_r $stage2_x
 place_all low_r xpost {
@@ -847,7 +851,7 @@ place_all low_n xpost {
 align low_n $stage2_x
 place_all low_n xpost {
     MT2 {t2 st2 vtn}  MSW2 {sw2 vss pdb}
-    MNDB {pdb vss pd}  MNFB {fastb vss fast}  MDT {vtn vss pd}  MPF {vpf vss pd}
+    MNDB {pdb vss pd}  MNFB {fastb vss fast}  MND1 {fastd vss fd}  MND2 {fastdb vss fastd}  MDT {vtn vss pd}  MPF {vpf vss pd}
     MLD {vt1g vss pd}  MRT {vref vrt pdb}
     MR0 {vrp sr0 nbias}  MHN {vhp shn nbias}  MRN {vtn srn vtn}  MSWR {swr vss pdb}
     MTE {te vss vtn}  MLN1 {nla vss nla}  MLN2 {vt1g vss nla}
@@ -874,7 +878,7 @@ align mid_p $stage2_x
 place_all mid_p xpost {
     MPT {t2 vdd vsv}  MHB {vhp vdd vhp}  MHU {vhp vdd pdb}
     MRP {vrp srp vrp}  MRP2 {vtn srp2 vrp}  MEP1 {ea1 vdd ea1}  MEP2 {vsv vdd ea1}
-    MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}
+    MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}  MPD1 {fastd vdd fd}  MPD2 {fastdb vdd fastd}
     MPS {vsv vpr pdb}  MPR {vpr vdd vpr}  MLH {sl vdd pd}
 }
 centroid mid_p xpost MLA {nla tl t2} MLB {vt1g tl vref}
@@ -888,6 +892,7 @@ foreach name {CBP CG CG2 CSN CSNK CGK} nets {{vdd vbp} {vcg vss} {vcg2 vss} {vsn
 cap_align [expr {$stage1_x - 14}]
 place sig xpost CL {vlp vss}
 place sig xpost CO {vos vor}
+place sig xpost CD {fd vss}
 cap_align [expr {$stage2_x + 8}]
 place sig xpost CN1 {op1 op2}
 place sig xpost CN2 {on1 on2}

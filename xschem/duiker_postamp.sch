@@ -7,7 +7,7 @@ E {}
 T {duiker_postamp: SIDO stage 1 with a level loop, LPF, limiting stage 2 and crossing-level servo} 0 -900 0 0 0.4 0.4 {}
 T {at 55 uA (ss_cold < tt < ff_hot): op1, on1 0.91 < 0.89 < 0.85 V, t2 held at 0.56 vm: 0.29 < 0.33 < 0.36 V} 0 -860 0 0 0.25 0.25 {}
 T {stage 1 tail 0.29 < 0.61 < 1.0 mA set by the level loop, stage 2 trim 150 < 168 < 174 uA} 0 -835 0 0 0.25 0.25 {}
-T {tau of the LPF: fast 3.9 > 3.1 > 2.6 ns, slow 132 > 91 > 56 ns} 0 -810 0 0 0.25 0.25 {}
+T {tau of the LPF: fast 3.6 > 3.1 > 2.6 ns, slow 135 > 92 > 57 ns; the fast path opens in two halves} 0 -810 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=vpre}
 C {devices/opin.sym} 3600 -320 0 0 {name=p1 lab=op2}
 C {devices/opin.sym} 3600 -120 0 0 {name=p2 lab=on2}
@@ -50,11 +50,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 140 270 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model
 C {devices/lab_pin.sym} 120 270 0 0 {name=l4 lab=fast}
 C {devices/lab_pin.sym} 160 270 0 1 {name=l5 lab=vdd}
 T {dummy takes back the switch charge, within 0.3 mV on vlp} 220 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 270 200 3 0 {name=RF w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {fast path 7.8 kohm; with RS and the switch above 9 R_T, so fast mode leaves stage 1 within 8%} 240 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 270 200 3 0 {name=RF w=0.5u l=28.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {14.3 kohm, 8.6 kohm with RF2 and about 12 kohm with the switches and RS, so fast mode leaves stage 1 within 8%} 240 165 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 315 200 0 0 {name=l6 lab=xr}
 C {sg13g2_pr/rsil.sym} 360 200 3 0 {name=RS w=0.5u l=280u model=rsil body=vss spiceprefix=X b=0 m=1}
 T {3.9 kohm rsil, nearly flat from ss_cold to ff_hot, keeps fast tau within 2.5 to 4 ns} 300 230 0 0 0.2 0.2 {}
+N -100 200 -100 400 {}
+N -100 400 -30 400 {}
+N 30 400 240 400 {}
+N 160 440 160 400 {}
+N 160 500 200 500 {}
+N 200 500 200 400 {}
+N 300 400 315 400 {}
+N 315 400 315 200 {}
+C {devices/lab_pin.sym} 0 440 0 0 {name=l300 lab=fastdb}
+C {devices/lab_pin.sym} 0 400 3 0 {name=l301 lab=vdd}
+T {second fast switch; opened half a preamble period after MSP, its half of the charge cancels the ripple that vlp keeps} -70 330 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 80 400 0 0 {name=l302 lab=xf2}
+C {devices/lab_pin.sym} 120 470 0 0 {name=l303 lab=fastd}
+C {devices/lab_pin.sym} 160 470 0 1 {name=l304 lab=vdd}
+T {21.6 kohm: with the switch and RS, MSP2 alone leaves half the fast conductance} 240 440 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 1300 100 0 0 {name=l7 lab=vlp}
 C {sg13g2_pr/cap_cmim.sym} 1000 330 0 0 {name=CL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 360 0 1 {name=l8 lab=vss}
@@ -204,7 +219,7 @@ N 0 1900 5620 1900 {}
 T {local pdb and fastb} 80 800 0 0 0.3 0.3 {}
 N 200 1070 200 900 {}
 N 200 1130 200 1190 {}
-N 200 1250 200 1900 {}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=l305 lab=vss}
 N 200 1160 280 1160 {}
 N 160 1100 140 1100 {}
 N 140 1100 140 1220 {}
@@ -219,7 +234,7 @@ T {local pdb} 240 1225 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 1160 0 1 {name=l48 lab=pdb}
 N 560 1070 560 900 {}
 N 560 1130 560 1190 {}
-N 560 1250 560 1900 {}
+C {devices/lab_pin.sym} 560 1250 0 0 {name=l306 lab=vss}
 N 560 1160 640 1160 {}
 N 520 1100 500 1100 {}
 N 500 1100 500 1220 {}
@@ -232,6 +247,35 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 540 1220 0 0 {name=MNFB l=0.26u w=1u ng=1 m=1 mod
 C {devices/lab_pin.sym} 560 1220 0 1 {name=l50 lab=vss}
 T {fastb for the LPF switch} 600 1225 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 640 1160 0 1 {name=l51 lab=fastb}
+T {delayed fastb for the second switch} 80 1340 0 0 0.3 0.3 {}
+N 100 1500 150 1500 {}
+N 210 1500 340 1500 {}
+N 260 1530 260 1500 {}
+N 360 1440 340 1440 {}
+N 340 1440 340 1560 {}
+N 340 1560 360 1560 {}
+N 400 1470 400 1530 {}
+N 400 1500 540 1500 {}
+N 560 1440 540 1440 {}
+N 540 1440 540 1560 {}
+N 540 1560 560 1560 {}
+N 600 1470 600 1530 {}
+N 600 1500 680 1500 {}
+C {devices/lab_pin.sym} 100 1500 0 0 {name=l307 lab=fastb}
+T {RD with CD puts MSP2 about 0.45 ns behind MSP at ss_cold, where the eye is narrowest} 100 1390 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 300 1500 0 0 {name=l308 lab=fd}
+C {devices/lab_pin.sym} 260 1590 0 0 {name=l309 lab=vss}
+C {devices/lab_pin.sym} 400 1410 0 1 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 400 1440 0 1 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 400 1590 0 1 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 400 1560 0 1 {name=l313 lab=vss}
+C {devices/lab_wire.sym} 470 1500 0 0 {name=l314 lab=fastd}
+C {devices/lab_pin.sym} 600 1410 0 1 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 600 1440 0 1 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} 600 1590 0 1 {name=l317 lab=vss}
+C {devices/lab_pin.sym} 600 1560 0 1 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 680 1500 0 1 {name=l319 lab=fastdb}
+T {sized as the fastb inverter, so both switch gates rise alike} 620 1560 0 0 0.2 0.2 {}
 T {tail reference} 880 800 0 0 0.3 0.3 {}
 N 920 940 920 900 {}
 N 920 1000 920 1030 {}
@@ -646,3 +690,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5980 100 0 0 {name=MON l=0.5u w=2u ng=1 m=1 model
 C {devices/lab_pin.sym} 5960 100 0 0 {name=l246 lab=vtn}
 C {devices/lab_pin.sym} 6000 100 0 1 {name=l247 lab=vss}
 T {half the OTA tail} 6030 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 3 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 470 0 0 {name=MSD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 270 400 3 0 {name=RF2 w=0.5u l=43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 180 1500 3 0 {name=RD w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 1560 0 0 {name=CD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1440 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1560 0 0 {name=MND1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 1440 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 1560 0 0 {name=MND2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -9,18 +9,20 @@ and it carries a self-test mode that a production tester runs without light.
 A common-gate preamplifier turns the photocurrent into a voltage (vpre). A
 single-input differential-output (SIDO) post-amplifier compares vpre with a
 low-pass copy of itself (vlp), which removes the average photocurrent and the
-preamplifier offset without trim. The LPF runs with a fast time constant for
-31 to 40 ns after pd falls, while the 1010 preamble arrives, and with a slow one
-(at least 50 ns) during the payload. In the same window an offset loop measures
-the stage 1 offset and then holds its correction through the payload. Stage 2 of
-the post-amplifier limits. A servo senses the common mode of its outputs and
-trims its tail so that they cross at vm, the threshold of a replica of the first
-decision inverter, and a level loop sets the stage 1 tail so that stage 2 keeps
-its headroom at every corner. Two tapered inverter pairs, whose first inverters
-each also take the opposite output so that both follow the difference, make
-rail-to-rail data, and a 5.5 mA current-mode
-driver with 50 ohm back-termination drives the line. An rsil-degenerated
-current mirror, fed from a 100 uA reference that the parent chip gates off in
+preamplifier offset without trim. The LPF runs with a fast time constant for 31
+to 40 ns after pd falls, while the 1010 preamble arrives, and with a slow one
+(at least 50 ns) during the payload. The fast path opens in two halves about
+half a preamble period apart, so that the ripple of the preamble that vlp keeps
+does not depend on where in the preamble the window ends. In the same window an
+offset loop measures the stage 1 offset and then holds its correction through
+the payload. Stage 2 of the post-amplifier limits. A servo senses the common
+mode of its outputs and trims its tail so that they cross at vm, the threshold
+of a replica of the first decision inverter, and a level loop sets the stage 1
+tail so that stage 2 keeps its headroom at every corner. Two tapered inverter
+pairs, whose first inverters each also take the opposite output so that both
+follow the difference, make rail-to-rail data, and a 5.5 mA current-mode driver
+with 50 ohm back-termination drives the line. An rsil-degenerated current
+mirror, fed from a 100 uA reference that the parent chip gates off in
 power-down, biases every block. The approach follows the SIDO amplifier and
 offset control of *Design and Implementation of High-Speed Transmitters and
 Receivers for Optical Interconnects in CMOS Technology* (Chuah, sections 3.4.2
@@ -132,6 +134,7 @@ its curves.
 | power-down current, ff_hot | at most 10 uA | 3.1 uA | met |
 | servo phase margin, loop broken at the MPT gate | at least 45 degrees | 60.0 to 62.5 degrees | met |
 | errors with the preamble 5 ns after pd falls (project row) | 0 | 0 at every corner | met |
+| errors, eye width and wake with the preamble 0.5 ns after pd falls, every sample (project rows) | 0, at least 0.55 UI, at most 50 ns | ss_cold: 0, 0.69 to 0.81 UI, 22.1 to 27.1 ns | met at ss_cold; tt and ff_hot in CI |
 | headroom of tails, sink, bleed, helpers, cascode, input pairs and offset loop (project row) | at least 50 mV | 58.6 mV (ff_hot, 20 uA) | met |
 | stage 1 swing, fast against slow LPF (project row) | 0.9 to 1.1 | 0.92 to 0.95 | met |
 | LPF time constants (project rows) | fast 2.5 to 4 ns, slow at least 50 ns | fast 2.64 to 3.82 ns, slow 56 to 132 ns | met |
