@@ -152,6 +152,15 @@ block runs on the schematic at the same corner.
 
 .. include:: datasheet/characteristics.rst
 
+The crossing-level servo phase margin in this table (67 to 70 degrees) comes
+from the servo testbench before it broke the loop at a gate, and it overstates
+the margin. Broken at the MPT gate, the loop of the present design has 60.3,
+60.0 and 62.5 degrees at tt, ss_cold and ff_hot on the schematic, and 54.4,
+53.7 and 56.7 degrees with the extracted core (``signoff sim
+signoff/duiker.toml servo --corner C`` at commit 4b23678, the extracted figures
+from the same deck run outside the configuration). The table has not been made
+again from a CI run of the present design.
+
 Note that the channel's own figures (errors, eye, swing, wake, power, noise,
 standby, self-test) come from the schematic core. With the extracted core in
 the channel the ss_cold burst still loses bits, because the drawn wiring lowers
