@@ -79,7 +79,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff typ crossings phase-sweep datasheet logic-build logic-bench flow
+.PHONY: test pytest signoff typ crossings phase-sweep extracted datasheet logic-build logic-bench flow
 
 # the project's test command
 test: pytest signoff check-layout
@@ -120,6 +120,18 @@ phase-sweep: netlist deps
 	grep -v '^row ' build/phase-sweep.log; \
 	grep -E '^(errors|eye_width|wake),' build/phase/spec/values.csv | sort -t, -k2; \
 	if [ $$status -ne 0 ]; then echo "phase-sweep: rows missed or runs failed (exit $$status)"; exit 1; fi
+
+# the burst with the drawn core in the channel, judged at tt and ff_hot and
+# printed at ss_cold, outside CI
+EXTRACTED_CONFIG := extracted/duiker_extracted.toml
+extracted: netlist layout deps
+	@mkdir -p build/extracted-burst
+	@status=0; signoff run $(EXTRACTED_CONFIG) > build/extracted-burst/run.log 2>&1 || status=$$?; \
+	grep -v '^row ' build/extracted-burst/run.log; \
+	signoff sim $(EXTRACTED_CONFIG) burst --corner ss_cold --out build/extracted-burst/ss_cold \
+	  > build/extracted-burst/ss_cold.log 2>&1 || status=1; \
+	grep -v '^row ' build/extracted-burst/ss_cold.log; \
+	if [ $$status -ne 0 ]; then echo "extracted: rows missed or runs failed"; exit 1; fi
 
 # datasheet curves and characteristics table from the run folders of one CI run
 DATASHEET_RUNS ?= build/signoff

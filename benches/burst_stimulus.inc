@@ -17,8 +17,9 @@ vdd vdd 0 {vdd}
 cpd pdin 0 200f
 .include benches/light_burst.inc
 
-* reference current, gated on by the parent chip as pd falls
-iref vdd iref pwl(0 0 {tpd} 0 {tpd+1n} 100u)
+* reference current, gated on by the parent chip tref after pd falls
+.param tref=0 tref_rise=1n
+iref vdd iref pwl(0 0 {tpd+tref} 0 {tpd+tref+tref_rise} 100u)
 
 * control inputs through 50 ohm with real edges
 vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tsig} 0)

@@ -163,11 +163,13 @@ again from a CI run of the present design.
 
 Note that the channel's own figures (errors, eye, swing, wake, power, noise,
 standby, self-test) come from the schematic core. With the extracted core in
-the channel the ss_cold burst still loses bits, because the drawn wiring lowers
-the bandwidth from pdin to op2-on2 at ss_cold from 0.77 GHz on the core's
-schematic without wire loads to 0.54 GHz extracted (``core`` testbench of
-``signoff/core.toml``, the CI run above and ``signoff sim`` with ``--schematic``
-at commit 287a529). This is an open item of the design, listed in
+the channel (``make extracted``, nominal devices, iref stepping on 1 ns after pd
+falls) the burst gives no errors, an eye of 0.770 to 0.787 UI and a wake of
+16.3 to 20.4 ns at tt and ff_hot, but at ss_cold it loses 16 bits, because
+the drawn wiring lowers the bandwidth from pdin to op2-on2 at ss_cold from 0.77
+GHz on the core's schematic without wire loads to 0.52 GHz extracted (``core``
+testbench on the present layout, and ``signoff sim`` with ``--schematic`` at
+commit 287a529). This is an open item of the design, listed in
 ``signoff/pending``.
 
 Curves
@@ -204,7 +206,7 @@ Every curve is drawn by ``make datasheet`` from the run folders of the CI run
 
 .. figure:: core_layout.png
 
-   The core as drawn by ``layout/core.tcl``: 55693 um2 (323 by 172 um), as
+   The core as drawn by ``layout/core.tcl``: 55128 um2 (320 by 172 um), as
    ``signoff run signoff/core.toml`` reports it.
 
 Power-down and wake-up

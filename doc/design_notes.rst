@@ -858,3 +858,44 @@ gave, over the five samples at 45 and 65 uA, no errors, an eye of 0.65 to 0.84
 UI and a wake of 21.6 to 27.6 ns with whole-nanosecond starts, and no errors, an
 eye of 0.69 to 0.81 UI and a wake of 22.1 to 27.1 ns with the 0.5 ns start
 (``half_bit_preamble`` rows). The core grew to 323 by 172 um.
+
+Fast window edge coupled into vlp in the drawn core
+---------------------------------------------------
+
+After the two-step release, the extraction of ``layout/core.tcl`` gave 2.84 fF
+from fastb to vlp, 12.0 fF from fd to vz and 4.3 fF from fd to vcm. The router
+had put the fastb track beside the vlp track over 25 um in the channel above
+the signal row, and the fd trunk beside the vz trunk from the resistor row to
+the capacitors, because RD sat in the LPF's resistor row and CD beside CL. When
+the fast window ends fastb rises by the supply and its charge lands on vlp,
+so the LPF holds an error into the payload. The ``burst`` testbench of
+``extracted/duiker_extracted.toml`` (the extracted core in the channel, iref
+stepping on 1 ns after pd falls through 1 Mohm and 50 fF, preamble 5 ns after
+pd) gave an eye of 0.536 UI and a wake of 43.0 ns at tt and 45 uA with that
+layout (commit 7f562bb, the same deck run in a copy of its run folder). With
+the present iref ramp of the CI testbenches the same core gave 0.58 to 0.62 UI.
+
+Three layouts were extracted before one was simulated:
+
+1. vlp a critical net (free tracks and trunk slots beside it). fastb to vlp
+   fell below 0.4 fF, but fd kept 12 fF to vz and 4.3 fF to vcm.
+2. The delay chain's inverters moved beside RD, left of stage 1. fd then ran
+   beside xf2, the node between MSP2 and RF2, with 9.1 fF, which reaches vlp
+   through RF2 and RS once MSP2 opens.
+3. xf, xf2 and xr critical as well. fd to xf2 fell to 3.05 fF only, from the
+   fd and xf2 trunks two slots apart.
+
+The layout that is kept places RD and the two inverters together in the free
+space of the NMOS row left of stage 1, and CD over the preamplifier's end of the
+signal row, so that fd, fastd and fastdb stay within a few micrometres. vlp,
+xr, xf, xf2 and the offset loop's hold nodes vos and vor are critical nets.
+The extraction now gives 0.21 fF from fastb to vlp, 0.43 fF from fastd to vlp,
+nothing above 0.1 fF from fd to vz, vcm or the LPF path, and 0.35 fF (was 2.51
+fF) from fast to vor, while fastb to vos rose from 1.29 to 2.51 fF. The core is 320 by 172 um (55128 um2). At tt the same
+burst gives an eye of 0.78 and 0.79 UI and a wake of 20.4 ns at 45 and 65 uA.
+``make extracted`` on this layout holds the rows at tt and ff_hot (no errors,
+0.770 to 0.787 UI, wake 16.3 to 20.4 ns at 45 and 65 uA, both preamble starts).
+At ss_cold the burst loses 16 bits at 45 and 65 uA, with the first correct bit
+128 to 133 ns after pd falls, because the bandwidth of the extracted core
+(0.524 GHz in the ``core`` testbench) is still short of what the channel needs
+there. That case stays the open item core-in-channel.

@@ -373,3 +373,9 @@ the entry says so.
        extracted core in the same deck, and ss_cold over mismatch in the
        ``errors`` and ``eye_width`` rows.
      - ``servo_stability`` at every corner; ss_cold mismatch bursts
+   * - C10
+     - In the drawn core fastb coupled 2.8 fF into vlp, closing the extracted
+       channel's eye to 0.54 UI at tt.
+     - serious
+     - Fixed. The delay chain is drawn apart and the LPF nets routed clear.
+     - ``extracted`` rows of ``make extracted``

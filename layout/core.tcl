@@ -683,7 +683,11 @@ set sizes {
 
 # nets that the two blocks share; every other net is local to its block
 set shared_nets {pdin vpre nbias pd vdd vss op2 on2 vm fast}
-set critical_nets {vpre op2 on2 xpost/op1 xpost/on1 xpre/vx pdin}
+# The LPF's path from its switches to vlp and the offset loop's hold nodes are
+# kept clear too: an edge coupled there at the end of the fast window stays in
+# the held level.
+set critical_nets {vpre op2 on2 xpost/op1 xpost/on1 xpre/vx pdin
+    xpost/vlp xpost/xr xpost/xf xpost/xf2 xpost/vos xpost/vor}
 set segment_limit 24.0
 
 proc net_of {block net} {
@@ -826,7 +830,7 @@ place_all low_r xpre {
 align low_r [expr {$stage1_x - 40}]
 res_chain low_r xpost_RL rhigh 0.5 110 5 {xpost/rl xpost/vlp}
 place_all low_r xpost {
-    RS {xr vlp}  RF {xf xr}  RF2 {xf2 xr}  RD {fastb fd}
+    RS {xr vlp}  RF {xf xr}  RF2 {xf2 xr}
 }
 align low_r $stage2_x
 place_all low_r xpost {
@@ -843,6 +847,12 @@ place_all low_n xpre {
     MN0 {vbp sn0 nbias}  MN5 {vcg2 sn5 vsn}  MN3 {dn3 sn3 vsn}  M1S {vsn dn3 vcg}
     M1R {vcg vsr vcg}
 }
+# the fast window's delay chain in the free space left of stage 1, so that fd,
+# fastd and fastdb stay short and away from the LPF
+align low_n [expr {$stage1_x - 45}]
+place_all low_n xpost {
+    RD {fd fastb}  MPD1 {fastd vdd fd}  MPD2 {fastdb vdd fastd}  MND1 {fastd vss fd}  MND2 {fastdb vss fastd}
+}
 align low_n [expr {$stage1_x - 30}]
 place_all low_n xpost {
     MT1 {t1 st1 vtn}  MT1T {t1 sw1 vt1g}  MSW1 {sw1 vss pdb}
@@ -851,7 +861,7 @@ place_all low_n xpost {
 align low_n $stage2_x
 place_all low_n xpost {
     MT2 {t2 st2 vtn}  MSW2 {sw2 vss pdb}
-    MNDB {pdb vss pd}  MNFB {fastb vss fast}  MND1 {fastd vss fd}  MND2 {fastdb vss fastd}  MDT {vtn vss pd}  MPF {vpf vss pd}
+    MNDB {pdb vss pd}  MNFB {fastb vss fast}  MDT {vtn vss pd}  MPF {vpf vss pd}
     MLD {vt1g vss pd}  MRT {vref vrt pdb}
     MR0 {vrp sr0 nbias}  MHN {vhp shn nbias}  MRN {vtn srn vtn}  MSWR {swr vss pdb}
     MTE {te vss vtn}  MLN1 {nla vss nla}  MLN2 {vt1g vss nla}
@@ -878,21 +888,21 @@ align mid_p $stage2_x
 place_all mid_p xpost {
     MPT {t2 vdd vsv}  MHB {vhp vdd vhp}  MHU {vhp vdd pdb}
     MRP {vrp srp vrp}  MRP2 {vtn srp2 vrp}  MEP1 {ea1 vdd ea1}  MEP2 {vsv vdd ea1}
-    MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}  MPD1 {fastd vdd fd}  MPD2 {fastdb vdd fastd}
+    MPU1 {vrp vdd pdb}  MPDB {pdb vdd pd}  MPFB {fastb vdd fast}
     MPS {vsv vpr pdb}  MPR {vpr vdd vpr}  MLH {sl vdd pd}
 }
 centroid mid_p xpost MLA {nla tl t2} MLB {vt1g tl vref}
 
-# MIM capacitors: the preamplifier's over the free left end of the signal
-# row, the LPF and hold capacitors over stage 1 and the stage 2 capacitors
-# over stage 2
+# MIM capacitors: the preamplifier's and the delay chain's over the free left
+# end of the signal row, the LPF and hold capacitors over stage 1 and the
+# stage 2 capacitors over stage 2
 foreach name {CBP CG CG2 CSN CSNK CGK} nets {{vdd vbp} {vcg vss} {vcg2 vss} {vsn vss} {vsn pdb} {vcg pdb}} {
     place sig xpre $name $nets
 }
+place sig xpost CD {fd vss}
 cap_align [expr {$stage1_x - 14}]
 place sig xpost CL {vlp vss}
 place sig xpost CO {vos vor}
-place sig xpost CD {fd vss}
 cap_align [expr {$stage2_x + 8}]
 place sig xpost CN1 {op1 op2}
 place sig xpost CN2 {on1 on2}

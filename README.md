@@ -158,20 +158,26 @@ its curves.
 | flow worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | +0.137 ns | met |
 
 The core (preamplifier and post-amplifier) is drawn by `layout/core.tcl` as one
-Magic cell of 53383 um2 (316 by 169 um at commit 4b23678), with the stage 1,
-stage 2, servo, level-loop and offset-loop pairs common-centroid between dummies
-and a substrate guard ring. `signoff/core.toml` checks it with the kit's DRC
-deck, LVS against the schematics and a capacitance-only extraction, and holds
-one row on the extracted core alone (`core` testbench). In the `signoff run
-signoff/core.toml` of the same CI run the extracted core gave a transimpedance
-from pdin to op2-on2 of 87.2, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at
-least 80 dBohm), and a bandwidth of 0.485, 0.535 and 0.513 GHz, which misses the
-0.6 GHz stretch row. The same deck on the core's LVS schematic, which has no
-wire loads (`signoff sim signoff/core.toml core --corner C --schematic` at
-commit 287a529), gave 0.638, 0.766 and 0.644 GHz. With the extracted core in the
-channel (a configuration outside `signoff/`, not committed) the ss_cold burst
-loses bits, so the channel's rows above still run the schematic core (see the
-design notes). `doc/core_layout.png` shows the layout.
+Magic cell of 55128 um2 (320 by 172 um), with the stage 1, stage 2, servo,
+level-loop and offset-loop pairs common-centroid between dummies and a substrate
+guard ring. `signoff/core.toml` checks it with the kit's DRC deck, LVS against
+the schematics and a capacitance-only extraction, and holds one row on the
+extracted core alone (`core` testbench). On the present layout that testbench
+(`signoff sim signoff/core.toml core`) gives a transimpedance from pdin to
+op2-on2 of 87.3, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at least 80
+dBohm), and a bandwidth of 0.472, 0.524 and 0.501 GHz, which misses the 0.6 GHz
+stretch row. The same deck on the core's LVS schematic, which has no wire loads
+(`signoff sim signoff/core.toml core --corner C --schematic` at commit 287a529),
+gave 0.638, 0.766 and 0.644 GHz.
+
+`make extracted` runs the burst with the extracted core in the channel
+(`extracted/duiker_extracted.toml`, outside CI), with iref stepping on 1 ns
+after pd falls and the preamble starting as pd falls or 5 ns after it. Its
+rows at tt and ff_hot hold: no errors, an eye of 0.770 to 0.787 UI and a wake
+of 16.3 to 20.4 ns at 45 and 65 uA (nominal devices). At ss_cold the drawn
+core still loses 16 bits at 45 and 65 uA and gives its first correct bit 128
+to 133 ns after pd falls, so the channel's rows above run the schematic core
+(see the design notes and the open item core-in-channel). `doc/core_layout.png` shows the layout.
 
 ![core layout](doc/core_layout.png)
 
@@ -335,6 +341,7 @@ failed is on the list of open items in `signoff/pending`.
 | `make typ` | runs the two nominal bursts at typical (45 and 65 uA, no mismatch samples) and prints the sent and received segments with their figures |
 | `make test` | the test command: pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest testbench and the burst at the crossings of the ranges, outside CI (`crossings/duiker_crossings.toml`) |
+| `make extracted` | runs the burst with the extracted core in the channel, judges it at tt and ff_hot and prints it at ss_cold, outside CI (`extracted/duiker_extracted.toml`) |
 | `make logic-bench` | runs the self-test logic's testbench in Icarus |
 | `make flow` | takes the self-test logic through the OpenROAD flow into `build/flow` and prints its violations and worst slack |
 | `make datasheet DATASHEET_LABEL="..."` | draws the datasheet's curves and characteristics table into `doc/datasheet/` from the run folders of one CI run (`DATASHEET_RUNS`, `build/signoff` by default), and names that run in them |
@@ -354,6 +361,7 @@ BENCH --corner tt` runs one testbench at one corner while you work.
 | `duiker/` | burst and noise measurements, the eye height and BER model, PRBS patterns, and the burst light source generator |
 | `tests/` | pytest tests of the measurements, the model, the flow's report reading and the datasheet script, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `extracted/` | the configuration of the channel with the extracted core, run outside CI |
 | `layout/` | the core layout script (Magic Tcl) and the GDS step that adds the resistor layers Magic leaves out |
 | `scripts/` | the centroid check of the drawn core, the script that renders its PNG, and the datasheet's curves and table |
 | `logic/` | the self-test logic, its Icarus testbench and the behavioural channel that the testbench uses |
