@@ -214,8 +214,14 @@ Power-down and wake-up
 
 While pd is high every bias gate sits at its off rail, the driver inputs are
 held low and the channel draws only leakage. You gate iref off at the same
-time. Hold pd high while vdd ramps up, and bring it low only after vdd has
-settled, because the channel acquires only when pd falls. When pd falls, turn
+time. Hold pd high while vdd ramps up and for at least 2 us after vdd has
+settled, because the channel acquires only when pd falls, and the servo's
+compensation capacitor, which the ramp drags up with vdd, needs that time to
+return. After a 1 us ramp from zero with pd released 2 us later, the first burst
+at 45 uA gives no errors, an eye of 0.75 to 0.91 UI and a wake of 9.8 to 24.6
+ns over the three corners (``powerup`` testbench on the schematic, ``signoff
+sim signoff/duiker.toml powerup`` on the design of commit 882c2f9). Released
+100 ns after vdd has settled, it loses 4 bits at ss_cold. When pd falls, turn
 iref back on within 1 ns. The bias settles within 7.9 to 8.8 ns (``bias``
 testbench on the schematic, in the CI run above), and the wake one-shot keeps
 the low-pass filter in its fast mode for 32 to 35 ns while the channel acquires

@@ -465,6 +465,13 @@ the input sink XMS keeps 35 mV at 90 uA of light. These three cases are listed
 in the open items and are not mended yet. The driver swing at ss_fast_passives
 is 203 mVpp against the 200 mVpp limit.
 
+``make crossings`` on the design of commit 882c2f9 gives a clean burst at
+ss_fast_passives (no errors, an eye of 0.64 and 0.66 UI and a wake of 20.6 ns
+at 45 and 65 uA), while the offset loop's correction tail XMCT there still keeps
+only 17.3 mV above saturation in the ``levels`` testbench. ff_slow_passives
+gives 1.35 mV (the offset loop's PMOS devices) and ff_hot_low 34.9 mV (XMS at 90
+uA), as before.
+
 Second drawn core
 -----------------
 
@@ -899,3 +906,21 @@ At ss_cold the burst loses 16 bits at 45 and 65 uA, with the first correct bit
 128 to 133 ns after pd falls, because the bandwidth of the extracted core
 (0.524 GHz in the ``core`` testbench) is still short of what the channel needs
 there. That case stays the open item core-in-channel.
+
+Power-up with pd released soon after vdd
+----------------------------------------
+
+In power-down MPS presets the trim gate vsv to vpr, a high-impedance node, and
+CC (1.35 pF from vdd to vz) drags vz and vsv up with vdd while it ramps. vsv
+then falls by about 25 mV per 100 ns. The ``powerup`` testbench ramps vdd from
+zero in 1 us with pd following it, starts without an operating point, releases
+pd thold after vdd has settled, switches iref on 1 ns after pd falls (1 Mohm and
+50 fF on its line) and starts the preamble 5 ns after pd at 45 uA. At ss_cold a
+hold of 100 ns left vsv at 0.909 V when pd fell, against 0.529 V at the
+power-down operating point, so the servo slewed CC back through most of the
+fast window and the burst lost 4 bits (wake 98.6 ns). With 2 us vsv was 0.571 V
+and the burst was clean (0.750 UI, 24.6 ns), and tt and ff_hot gave 0.908 and
+0.885 UI and 15.4 and 9.8 ns. The datasheet therefore asks for pd to stay high
+2 us after vdd has settled, and the ``powerup`` rows hold that case at every
+corner. The circuit is unchanged, because a smaller CC would cost the servo's
+phase margin (see "Servo phase margin read from the wrong loop gain").

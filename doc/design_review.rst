@@ -379,3 +379,9 @@ the entry says so.
      - serious
      - Fixed. The delay chain is drawn apart and the LPF nets routed clear.
      - ``extracted`` rows of ``make extracted``
+   * - C11
+     - pd released 100 ns after a 1 us vdd ramp leaves vsv 0.38 V high at
+       ss_cold, and the first burst loses 4 bits.
+     - serious
+     - The datasheet asks for pd high 2 us after vdd has settled.
+     - ``powerup`` rows at every corner
