@@ -905,7 +905,10 @@ burst gives an eye of 0.78 and 0.79 UI and a wake of 20.4 ns at 45 and 65 uA.
 At ss_cold the burst loses 16 bits at 45 and 65 uA, with the first correct bit
 128 to 133 ns after pd falls, because the bandwidth of the extracted core
 (0.524 GHz in the ``core`` testbench) is still short of what the channel needs
-there. That case stays the open item core-in-channel.
+there. The layout before this change lost 12 bits in the same ss_cold burst at
+45 uA, with the first correct bit at 106.7 ns (the deck of ``make extracted``
+with the extraction of commit 7f562bb). That case stays the open item
+core-in-channel.
 
 Power-up with pd released soon after vdd
 ----------------------------------------
