@@ -163,13 +163,13 @@ again from a CI run of the present design.
 
 Note that the channel's own figures (errors, eye, swing, wake, power, noise,
 standby, self-test) come from the schematic core. With the extracted core in
-the channel (``make extracted``, nominal devices, iref stepping on 1 ns after pd
-falls) the burst gives no errors, an eye of 0.770 to 0.787 UI and a wake of
+the channel (``make extracted`` on the layout of commit 882c2f9, nominal
+devices, iref stepping on 1 ns after pd falls) the burst gives no errors, an eye of 0.770 to 0.787 UI and a wake of
 16.3 to 20.4 ns at tt and ff_hot, but at ss_cold it loses 16 bits, because
 the drawn wiring lowers the bandwidth from pdin to op2-on2 at ss_cold from 0.77
 GHz on the core's schematic without wire loads to 0.52 GHz extracted (``core``
-testbench on the present layout, and ``signoff sim`` with ``--schematic`` at
-commit 287a529). This is an open item of the design, listed in
+testbench in the CI run on a clean clone of commit 5751eb2, and ``signoff sim``
+with ``--schematic`` at commit 287a529). This is an open item of the design, listed in
 ``signoff/pending``.
 
 Curves
@@ -207,7 +207,8 @@ Every curve is drawn by ``make datasheet`` from the run folders of the CI run
 .. figure:: core_layout.png
 
    The core as drawn by ``layout/core.tcl``: 55128 um2 (320 by 172 um), as
-   ``signoff run signoff/core.toml`` reports it.
+   ``signoff run signoff/core.toml`` reported it in the CI run on a clean clone
+   of commit 5751eb2.
 
 Power-down and wake-up
 ----------------------

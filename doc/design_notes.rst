@@ -465,7 +465,7 @@ the input sink XMS keeps 35 mV at 90 uA of light. These three cases are listed
 in the open items and are not mended yet. The driver swing at ss_fast_passives
 is 203 mVpp against the 200 mVpp limit.
 
-``make crossings`` on the design of commit 882c2f9 gives a clean burst at
+``make crossings`` on the schematic of commit 882c2f9 gives a clean burst at
 ss_fast_passives (no errors, an eye of 0.64 and 0.66 UI and a wake of 20.6 ns
 at 45 and 65 uA), while the offset loop's correction tail XMCT there still keeps
 only 17.3 mV above saturation in the ``levels`` testbench. ff_slow_passives
@@ -892,11 +892,11 @@ Three layouts were extracted before one was simulated:
 3. xf, xf2 and xr critical as well. fd to xf2 fell to 3.05 fF only, from the
    fd and xf2 trunks two slots apart.
 
-The layout that is kept places RD and the two inverters together in the free
+The layout that is kept (commit 882c2f9) places RD and the two inverters together in the free
 space of the NMOS row left of stage 1, and CD over the preamplifier's end of the
 signal row, so that fd, fastd and fastdb stay within a few micrometres. vlp,
 xr, xf, xf2 and the offset loop's hold nodes vos and vor are critical nets.
-The extraction now gives 0.21 fF from fastb to vlp, 0.43 fF from fastd to vlp,
+Its extraction (``signoff extract signoff/core.toml``) gives 0.21 fF from fastb to vlp, 0.43 fF from fastd to vlp,
 nothing above 0.1 fF from fd to vz, vcm or the LPF path, and 0.35 fF (was 2.51
 fF) from fast to vor, while fastb to vos rose from 1.29 to 2.51 fF. The core is 320 by 172 um (55128 um2). At tt the same
 burst gives an eye of 0.78 and 0.79 UI and a wake of 20.4 ns at 45 and 65 uA.
@@ -918,7 +918,8 @@ CC (1.35 pF from vdd to vz) drags vz and vsv up with vdd while it ramps. vsv
 then falls by about 25 mV per 100 ns. The ``powerup`` testbench ramps vdd from
 zero in 1 us with pd following it, starts without an operating point, releases
 pd thold after vdd has settled, switches iref on 1 ns after pd falls (1 Mohm and
-50 fF on its line) and starts the preamble 5 ns after pd at 45 uA. At ss_cold a
+50 fF on its line) and starts the preamble 5 ns after pd at 45 uA. In ``signoff sim
+signoff/duiker.toml powerup`` on the schematic of commit 882c2f9, at ss_cold a
 hold of 100 ns left vsv at 0.909 V when pd fell, against 0.529 V at the
 power-down operating point, so the servo slewed CC back through most of the
 fast window and the burst lost 4 bits (wake 98.6 ns). With 2 us vsv was 0.571 V

@@ -381,7 +381,7 @@ the entry says so.
      - ``extracted`` rows of ``make extracted``
    * - C11
      - pd released 100 ns after a 1 us vdd ramp leaves vsv 0.38 V high at
-       ss_cold, and the first burst loses 4 bits.
+       ss_cold, and the first burst loses 4 bits (schematic).
      - serious
      - The datasheet asks for pd high 2 us after vdd has settled.
      - ``powerup`` rows at every corner

@@ -162,8 +162,8 @@ Magic cell of 55128 um2 (320 by 172 um), with the stage 1, stage 2, servo,
 level-loop and offset-loop pairs common-centroid between dummies and a substrate
 guard ring. `signoff/core.toml` checks it with the kit's DRC deck, LVS against
 the schematics and a capacitance-only extraction, and holds one row on the
-extracted core alone (`core` testbench). On the present layout that testbench
-(`signoff sim signoff/core.toml core`) gives a transimpedance from pdin to
+extracted core alone (`core` testbench). In the CI run on a clean clone of
+commit 5751eb2 that testbench gave a transimpedance from pdin to
 op2-on2 of 87.3, 88.6 and 85.1 dBohm at tt, ss_cold and ff_hot (at least 80
 dBohm), and a bandwidth of 0.472, 0.524 and 0.501 GHz, which misses the 0.6 GHz
 stretch row. The same deck on the core's LVS schematic, which has no wire loads
@@ -172,8 +172,9 @@ gave 0.638, 0.766 and 0.644 GHz.
 
 `make extracted` runs the burst with the extracted core in the channel
 (`extracted/duiker_extracted.toml`, outside CI), with iref stepping on 1 ns
-after pd falls and the preamble starting as pd falls or 5 ns after it. Its
-rows at tt and ff_hot hold: no errors, an eye of 0.770 to 0.787 UI and a wake
+after pd falls and the preamble starting as pd falls or 5 ns after it. Run on
+the layout of commit 882c2f9, which 5751eb2 keeps, its rows at tt and ff_hot
+hold: no errors, an eye of 0.770 to 0.787 UI and a wake
 of 16.3 to 20.4 ns at 45 and 65 uA (nominal devices). At ss_cold the drawn
 core still loses 16 bits at 45 and 65 uA and gives its first correct bit 128
 to 133 ns after pd falls, so the channel's rows above run the schematic core
